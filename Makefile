@@ -1,0 +1,45 @@
+# khogro flow
+
+SIGNOFF ?= signoff
+CONFIG := signoff/khogro.toml
+BUILD := build
+COSIM := $(BUILD)/cosim/khogro_cosim.so
+RTL := rtl/khogro_logic.sv rtl/khogro_cosim.sv
+
+.PHONY: all cosim logic convert test signoff clean
+
+all: cosim
+
+# Build the cosimulation library with Verilator
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@echo "building $@"
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cp rtl/khogro_logic.sv $(BUILD)/cosim/
+	# Name the wrapper .v, because vlnggen takes the library name from the first .v file
+	cp rtl/khogro_cosim.sv $(BUILD)/cosim/khogro_cosim.v
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module khogro_cosim khogro_cosim.v khogro_logic.sv > vlnggen.log 2>&1
+	test -f $@
+
+# Run the behavioural logic testbench in Icarus
+logic:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/logic_tb rtl/khogro_logic.sv tests/logic_tb.sv
+	vvp -n $(BUILD)/logic/logic_tb | tee $(BUILD)/logic/logic_tb.log
+	grep -q "^0 failures" $(BUILD)/logic/logic_tb.log
+
+# Convert 2.000 ns intervals at the typical corner
+convert: cosim
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# Run every test and the whole sign-off
+test: cosim
+	tclsh tests/run.tcl
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

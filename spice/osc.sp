@@ -1,0 +1,117 @@
+* Gated multipath ring oscillator
+.subckt osc en en_b ring_rst p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 s VDD VSS
+.include gro_stage.sp
+.include schmitt.sp
+
+* Ring stages, each node driven from one, three and five nodes back
+Xstage0 p14 p12 p10 p0 en en_b VDD VSS gro_stage
+Xstage1 p0 p13 p11 p1 en en_b VDD VSS gro_stage
+Xstage2 p1 p14 p12 p2 en en_b VDD VSS gro_stage
+Xstage3 p2 p0 p13 p3 en en_b VDD VSS gro_stage
+Xstage4 p3 p1 p14 p4 en en_b VDD VSS gro_stage
+Xstage5 p4 p2 p0 p5 en en_b VDD VSS gro_stage
+Xstage6 p5 p3 p1 p6 en en_b VDD VSS gro_stage
+Xstage7 p6 p4 p2 p7 en en_b VDD VSS gro_stage
+Xstage8 p7 p5 p3 p8 en en_b VDD VSS gro_stage
+Xstage9 p8 p6 p4 p9 en en_b VDD VSS gro_stage
+Xstage10 p9 p7 p5 p10 en en_b VDD VSS gro_stage
+Xstage11 p10 p8 p6 p11 en en_b VDD VSS gro_stage
+Xstage12 p11 p9 p7 p12 en en_b VDD VSS gro_stage
+Xstage13 p12 p10 p8 p13 en en_b VDD VSS gro_stage
+Xstage14 p13 p11 p9 p14 en en_b VDD VSS gro_stage
+
+* Invert ring reset
+XMRN ring_rst_b ring_rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRP ring_rst_b ring_rst VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* Reset even nodes low and odd nodes high
+* Give every node one NMOS and one PMOS, the unused one held off, so that all nodes see the same load.
+XMRN0 p0 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP0 p0 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN1 p1 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP1 p1 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN2 p2 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP2 p2 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN3 p3 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP3 p3 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN4 p4 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP4 p4 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN5 p5 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP5 p5 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN6 p6 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP6 p6 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN7 p7 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP7 p7 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN8 p8 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP8 p8 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN9 p9 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP9 p9 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN10 p10 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP10 p10 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN11 p11 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP11 p11 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN12 p12 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP12 p12 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+XMRN13 p13 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ dummy
+XMRP13 p13 ring_rst_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRN14 p14 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ring does not fight it
+XMRP14 p14 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
+
+* Read p0
+Xtrigger p0 trigger en en_b VDD VSS schmitt
+
+* Buffer the trigger output
+XMBN1 trigger_b trigger VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMBP1 trigger_b trigger VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMBN2 s trigger_b VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ drives the counter clock and one readout buffer
+XMBP2 s trigger_b VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+
+* Load the other nodes like p0
+* Give each node the trigger's input gates alone, tied off at the rails. A full trigger copy on every node cost 14 transistors a node in simulation for a small change in load.
+XMDN1 VSS p1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP1 VDD p1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN2 VSS p2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP2 VDD p2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN3 VSS p3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP3 VDD p3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN4 VSS p4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP4 VDD p4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN5 VSS p5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP5 VDD p5 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN6 VSS p6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP6 VDD p6 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN7 VSS p7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP7 VDD p7 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN8 VSS p8 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP8 VDD p8 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN9 VSS p9 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP9 VDD p9 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN10 VSS p10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP10 VDD p10 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN11 VSS p11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP11 VDD p11 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN12 VSS p12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP12 VDD p12 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN13 VSS p13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP13 VDD p13 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+XMDN14 VSS p14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
+XMDP14 VDD p14 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
+* Add estimated wire loads
+* estimated wire load, to be replaced by the extracted layout
+Cwire_p0 p0 VSS 2f
+Cwire_p1 p1 VSS 2f
+Cwire_p2 p2 VSS 2f
+Cwire_p3 p3 VSS 2f
+Cwire_p4 p4 VSS 2f
+Cwire_p5 p5 VSS 2f
+Cwire_p6 p6 VSS 2f
+Cwire_p7 p7 VSS 2f
+Cwire_p8 p8 VSS 2f
+Cwire_p9 p9 VSS 2f
+Cwire_p10 p10 VSS 2f
+Cwire_p11 p11 VSS 2f
+Cwire_p12 p12 VSS 2f
+Cwire_p13 p13 VSS 2f
+Cwire_p14 p14 VSS 2f
+Cwire_s s VSS 2f
+.ends
