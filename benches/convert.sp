@@ -82,7 +82,8 @@ Xcal_stop_buffer cal_stop_d cal_stop_logic VDD 0 sg13g2_buf_2
 .control
 set num_threads=1
 save v(VDD) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
-tran 1p 645n 0 5p
+* Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+tran 1p 645n 0 5p uic
 
 * calibration time from reset release
 let vhalf = v(VDD)[0] / 2
@@ -90,32 +91,38 @@ meas tran done_at when v(cal_done)=$&vhalf rise=1
 let cal_time = (done_at - 10.3e-9) * 1e9
 echo cal_time_ns = $&cal_time
 
-* read each latched code 5 ns after its valid pulse
+* Read the latched code in each reference period where valid is high
+* valid stays high through back-to-back codes, so each period is read on its own, 5 ns after the rising edge.
 let ideal = 2000 / 30
-let k = 1
-while k <= 8
-  meas tran valid_at when v(valid)=$&vhalf rise=$&k
-  let tread = valid_at + 5e-9
-  meas tran bit0 find v(code0) at=$&tread
-  meas tran bit1 find v(code1) at=$&tread
-  meas tran bit2 find v(code2) at=$&tread
-  meas tran bit3 find v(code3) at=$&tread
-  meas tran bit4 find v(code4) at=$&tread
-  meas tran bit5 find v(code5) at=$&tread
-  meas tran bit6 find v(code6) at=$&tread
-  meas tran bit7 find v(code7) at=$&tread
-  meas tran bit8 find v(code8) at=$&tread
-  meas tran bit9 find v(code9) at=$&tread
-  meas tran bit10 find v(code10) at=$&tread
-  meas tran bit11 find v(code11) at=$&tread
-  meas tran bit12 find v(code12) at=$&tread
-  meas tran bit13 find v(code13) at=$&tread
-  meas tran bit14 find v(code14) at=$&tread
-  let code = ((bit0 gt vhalf) * 1 + (bit1 gt vhalf) * 2 + (bit2 gt vhalf) * 4 + (bit3 gt vhalf) * 8 + (bit4 gt vhalf) * 16 + (bit5 gt vhalf) * 32 + (bit6 gt vhalf) * 64 + (bit7 gt vhalf) * 128 + (bit8 gt vhalf) * 256 + (bit9 gt vhalf) * 512 + (bit10 gt vhalf) * 1024 + (bit11 gt vhalf) * 2048 + (bit12 gt vhalf) * 4096 + (bit13 gt vhalf) * 8192 + (bit14 gt vhalf) * 16384) / 8
-  let error = code - ideal
-  echo conversion $&k code $&code LSB
-  echo error_lsb = $&error
-  let k = k + 1
+meas tran first_valid when v(valid)=$&vhalf rise=1
+let tread = first_valid + 5e-9
+let k = 0
+while (k lt 8) and (tread lt 640e-9)
+  meas tran valid_level find v(valid) at=$&tread
+  if valid_level gt vhalf
+    meas tran bit0 find v(code0) at=$&tread
+    meas tran bit1 find v(code1) at=$&tread
+    meas tran bit2 find v(code2) at=$&tread
+    meas tran bit3 find v(code3) at=$&tread
+    meas tran bit4 find v(code4) at=$&tread
+    meas tran bit5 find v(code5) at=$&tread
+    meas tran bit6 find v(code6) at=$&tread
+    meas tran bit7 find v(code7) at=$&tread
+    meas tran bit8 find v(code8) at=$&tread
+    meas tran bit9 find v(code9) at=$&tread
+    meas tran bit10 find v(code10) at=$&tread
+    meas tran bit11 find v(code11) at=$&tread
+    meas tran bit12 find v(code12) at=$&tread
+    meas tran bit13 find v(code13) at=$&tread
+    meas tran bit14 find v(code14) at=$&tread
+    let code = ((bit0 gt vhalf) * 1 + (bit1 gt vhalf) * 2 + (bit2 gt vhalf) * 4 + (bit3 gt vhalf) * 8 + (bit4 gt vhalf) * 16 + (bit5 gt vhalf) * 32 + (bit6 gt vhalf) * 64 + (bit7 gt vhalf) * 128 + (bit8 gt vhalf) * 256 + (bit9 gt vhalf) * 512 + (bit10 gt vhalf) * 1024 + (bit11 gt vhalf) * 2048 + (bit12 gt vhalf) * 4096 + (bit13 gt vhalf) * 8192 + (bit14 gt vhalf) * 16384) / 8
+    let error = code - ideal
+    echo conversion at $&tread code $&code LSB
+    echo error_lsb = $&error
+    let k = k + 1
+  end
+  let tread = tread + 20e-9
 end
+echo conversions = $&k
 .endc
 .end

@@ -63,7 +63,8 @@ Xload_tog nc_tog tog VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save i(Vcore)
-tran 1p 120n 0 5p
+* Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+tran 1p 120n 0 5p uic
 
 * average over four whole reference periods after the first two windows
 meas tran charge integ i(Vcore) from=40n to=120n

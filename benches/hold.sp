@@ -86,7 +86,8 @@ while g < 2
     alterparam second_window = $&w
     reset
     let stop_time = 6e-9 + 4e-9 + gap_now + w + 5e-9
-    tran 1p $&stop_time 0 5p
+    * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+    tran 1p $&stop_time 0 5p uic
     let last = length(time) - 1
     let vhalf = v(VDD)[0] / 2
   let q0 = abs((v(ph0)[last] gt vhalf) - 0)

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vosc vdd_osc 0 {vdd}
 
 * Reset the ring, run it for 1.5 ns, then gate it off
-Vrst rst_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 2n {vdd} 2.04n 0)
+Vrst rst_src 0 PWL(0 {vdd} 2n {vdd} 2.04n 0)
 Ven en_src 0 PWL(0 0 2.5n 0 2.54n {vdd} 4n {vdd} 4.04n 0)
 Venb en_b_src 0 PWL(0 {vdd} 2.5n {vdd} 2.54n 0 4n 0 4.04n {vdd})
 Xdrive_rst ring_rst rst_src vdd 0 sg13g2_buf_2
@@ -74,7 +74,8 @@ Cclock s 0 5f
 .control
 set num_threads=1
 save i(vosc)
-tran 1p 60n 0 5p
+* Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+tran 1p 60n 0 5p uic
 
 * Average the ring supply current well after the gate closes
 meas tran supply avg i(vosc) from=40n to=60n

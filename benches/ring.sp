@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vosc vdd_osc 0 {vdd}
 
 * Reset the ring, then start it
-Vrst rst_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 2n {vdd} 2.04n 0)
+Vrst rst_src 0 PWL(0 {vdd} 2n {vdd} 2.04n 0)
 Ven en_src 0 PWL(0 0 2.5n 0 2.54n {vdd})
 Venb en_b_src 0 PWL(0 {vdd} 2.5n {vdd} 2.54n 0)
 Xdrive_rst ring_rst rst_src vdd 0 sg13g2_buf_2
@@ -56,7 +56,8 @@ Xcount s q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cnt8
 .control
 set num_threads=1
 save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) i(vosc)
-tran 1p 16n 0 5p
+* Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+tran 1p 16n 0 5p uic
 let vh = vdd_c / 2
 
 * Skip ten periods after the start

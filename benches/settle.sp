@@ -39,7 +39,8 @@ Xload_q7 nc_q7 cnt7 VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(VDD) v(en) v(done) v(clock) v(q7)
-tran 1p 12n 0 5p
+* Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+tran 1p 12n 0 5p uic
 let half = v(VDD)[0] / 2
 let low = 0.1 * v(VDD)[0]
 
