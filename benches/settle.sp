@@ -36,6 +36,15 @@ Xload_q7 nc_q7 cnt7 VDD 0 sg13g2_inv_1
 .ic v(xcount.qn6)=0 v(xcount.x6.n1)={vdd} v(xcount.x6.n2)={vdd}
 .ic v(xcount.qn7)=0 v(xcount.x7.n1)={vdd} v(xcount.x7.n2)={vdd}
 
+.ic v(q0)={vdd}
+.ic v(q1)={vdd}
+.ic v(q2)={vdd}
+.ic v(q3)={vdd}
+.ic v(q4)={vdd}
+.ic v(q5)={vdd}
+.ic v(q6)={vdd}
+.ic v(q7)={vdd}
+
 .control
 set num_threads=1
 save v(VDD) v(en) v(done) v(clock) v(q7)
@@ -46,7 +55,7 @@ let low = 0.1 * v(VDD)[0]
 
 * Measure the counter's whole carry and the settle flag's delay
 meas tran clock_at when v(clock)=$&half rise=1
-meas tran carried_at when v(q7)=$&low fall=1
+meas tran carried_at when v(q7)=$&low fall=1 td=$&clock_at
 meas tran closed_at when v(en)=$&half fall=1
 meas tran settled_at when v(done)=$&half rise=1 td=4n
 let ripple = (carried_at - clock_at) * 1e9

@@ -33,7 +33,7 @@ The first table holds the findings of the first review. The column "Covered by" 
      - A window closing near a sampling edge was read while the counter still rippled.
      - high
      - Settle flag ``done``, low while ``en`` is high and for at least 1.5 ns after. Readings are taken only with ``done`` high.
-     - ``settle`` bench at ss (own row ``settle_margin``). Logic bench cases near a sampling edge are not built yet.
+     - ``settle`` bench at ss (own row ``settle_margin``) and ``pulse_gen`` bench (``done_delay_ns`` at every corner). The behavioural logic bench converts windows that end near and across a sampling edge.
    * - R5
      - Mismatch can put the p0 buffer threshold outside the Schmitt thresholds, and the old count correction then errs by 30 raw steps.
      - high
@@ -43,7 +43,7 @@ The first table holds the findings of the first review. The column "Covered by" 
      - A floating TSPC node leaks away at ff and 85 C while an upper bit's clock rests.
      - medium
      - Weak keepers on every floating TSPC node.
-     - The keepers and the retention bench are not built yet and stand in ``signoff/pending``.
+     - The keeper on ``qn``, which floats while a stage's clock rests low, is built. The keepers on ``n1`` and ``n2`` and the retention bench are not built yet and stand in ``signoff/pending``.
    * - R7
      - Model agreement compared two calibrations on unrelated ring phases and would be flaky.
      - high

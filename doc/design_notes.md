@@ -12,6 +12,8 @@ Each note records a failure met while the converter was designed, its cause and 
 
 **Windows across a sampling edge were never read.** With direct sampling, a 2 ns window that straddles every rising edge of `ref_clk` keeps `done` low at each sampling edge, so no code appeared (second review, case S1). The logic now captures the core on the rising edge of `done` into four registers with a Gray pointer, and converts each capture against the one before.
 
+**The convert bench read only the first code.** With one window every reference period, `valid` stays high through back-to-back codes, so a measure on its rising edges found one code. The bench now reads the latched code 5 ns after every rising edge of `ref_clk` while `valid` is high, and prints how many codes it read (row `convert_count`).
+
 **Straddling windows raised overrange.** The first capture-based logic still counted low samples of `done` and flagged overrange after three of them, which a train of straddling windows reaches before its first capture crosses the synchroniser. The count now restarts on every capture, and overrange needs a fourth low sample with no capture since.
 
 ## Ring
