@@ -45,3 +45,7 @@ Each note records a failure met while the converter was designed, its cause and 
 **The first enable drivers left 11 to 33 ps of skew.** They had been sized for switches of 4 um and 2 um a stage, and the ring's switches grew to 10 um and 5 um. The drivers were scaled by 2.5, and the inverter ahead of the `en_b` driver was tuned to 3.8 um and 6.8 um, which leaves under 2.6 ps of skew at every corner.
 
 **The first planted calibration fault went unseen.** A calibration window made by a symmetric gate has about the same delay asymmetry as the input path's edge gate, so the paths bench saw under 1 ps of mismatch. The planted fault now latches the calibration window in its own set-reset latch, which sets through two gates and clears through one, as such a slip would.
+
+## Open
+
+**Every code reads 0 at ss.** The convert bench at ss calibrates within 379.9 ns and reads eight codes, all 0, while tt reads within 0.83 LSB. A zero code means the scaled product came out negative or the gain register wrapped, so a calibration reading at ss is suspect. The cause is not found yet, and the row `convert_2ns` stands in `signoff/pending`.
