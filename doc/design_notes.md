@@ -48,4 +48,4 @@ Each note records a failure met while the converter was designed, its cause and 
 
 ## Open
 
-**Every code reads 0 at ss.** The convert bench at ss calibrates within 379.9 ns and reads eight codes, all 0, while tt reads within 0.83 LSB. A zero code means the scaled product came out negative or the gain register wrapped, so a calibration reading at ss is suspect. The cause is not found yet, and the row `convert_2ns` stands in `signoff/pending`.
+**Every code reads 0 at ss.** The convert bench at ss calibrates within 379.9 ns and reads eight codes, all 0, while tt reads within 0.83 LSB. A run of the logic with its calibration readings printed (a debug build outside the project) showed that the first 20 ns window after the ring reset read 1629 raw steps and the next ones 1150, so the counter gained 16 counts, bit 4 toggling, while the ring was held in reset. The offset estimate then took the 479 extra steps and every scaled code came out negative. The likely cause is review finding R6: at ss and 85 C the counter's n1 and n2, which float while a stage's clock rests high, leak during the 40 ns reset. The fix is the keepers on n1 and n2, with the retention bench, and the row `convert_2ns` stands in `signoff/pending` until then.
