@@ -28,16 +28,17 @@ The calibration edges are launched inside the analog core and pass through the s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/khogro.toml` on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. The rows that are not met stand in `signoff/pending`.
+Every figure below comes from `signoff run signoff/khogro.toml`, run by `.ci/run` on a clean clone in 49 minutes, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. The rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
 | convert_2ns_tt, 2.000 ns conversions after calibration | within ±1.5 LSB | tt | -0.67 to +0.83 LSB over eight codes | convert bench, schematic |
 | convert_2ns | within ±1.5 LSB | ss | every code 0, error -66.7 LSB, not met | convert bench, schematic |
-| convert_2ns | within ±1.5 LSB | ff | not measured, the run had not finished after 60 minutes | convert bench, schematic |
-| calibration_time | at most 400 ns | tt, ss | 379.8 ns, 379.9 ns | convert bench, schematic |
+| convert_2ns | within ±1.5 LSB | ff | three codes within -0.42 to +0.08 LSB, five at +6.8 to +7.1 LSB, not met | convert bench, schematic |
+| calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, schematic |
 | stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 12.3 ps, 18.9 ps, 9.1 ps | ring bench, schematic |
 | supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 144 uA, not met | current bench, schematic |
+| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | 0 LSB, at the search's 0.02 LSB resolution | hold bench, schematic |
 | ring_leakage (stretch) | at most 20 nA | tt, 85 C | 3.7 nA | leakage bench, schematic |
 | paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -1.48 to +2.04 ps | paths bench, schematic |
 | settle_margin, review finding R4 | at least 0 ns | ss | 2.43 ns (settle 3.84 ns, ripple 1.41 ns) | settle bench, schematic, from `signoff sim` |
@@ -66,7 +67,7 @@ Each bench runs ngspice on one thread. The times below were measured on this mac
 
 | Bench | Runs | CPU time of one run |
 |---|---|---|
-| convert | tt, ss, ff | 31 min alone at tt, about 50 min at tt and ss with other runs beside them, over 60 min at ff |
+| convert | tt, ss, ff | 31 min alone at tt, 45 to 48 min with the three corners in parallel |
 | ring | 3 corners at -20, 27 and 85 C | 75 to 100 s |
 | hold | ff at 85 C, 16 transients | about 15 min |
 | current | tt | 11 min |
@@ -76,7 +77,7 @@ Each bench runs ngspice on one thread. The times below were measured on this mac
 | counter | tt, ss, ff | 1 to 3 min |
 | rdbuf | tt, ss, ff | 16 s |
 
-The convert run is over its budget of 20 minutes because the core has about 900 transistors with its kit drivers and loads, twice the plan's estimate, at about 7 ms a time step at a 5 ps maximum step. `.ci/run` prints its elapsed time at the end.
+The convert run is over its budget of 20 minutes because the core has about 900 transistors with its kit drivers and loads, twice the plan's estimate, at about 7 ms a time step at a 5 ps maximum step. `.ci/run` prints its elapsed time at the end. Its last clean run took 49 minutes on 8 cores, over the 40 minutes aimed at.
 
 ## Open items
 

@@ -49,3 +49,5 @@ Each note records a failure met while the converter was designed, its cause and 
 ## Open
 
 **Every code reads 0 at ss.** The convert bench at ss calibrates within 379.9 ns and reads eight codes, all 0, while tt reads within 0.83 LSB. A run of the logic with its calibration readings printed (a debug build outside the project) showed that the first 20 ns window after the ring reset read 1629 raw steps and the next ones 1150, so the counter gained 16 counts, bit 4 toggling, while the ring was held in reset. The offset estimate then took the 479 extra steps and every scaled code came out negative. The likely cause is review finding R6: at ss and 85 C the counter's n1 and n2, which float while a stage's clock rests high, leak during the 40 ns reset. The fix is the keepers on n1 and n2, with the retention bench, and the row `convert_2ns` stands in `signoff/pending` until then.
+
+**Five codes at ff are one ring period high.** At ff, -20 C, three of the eight 2 ns codes are within 0.42 LSB and five read +6.8 to +7.1 LSB, about 30 raw steps, which is one count of the counter. Either the counter's first stage or the count correction near the rise of p0 (review finding R5) slips at the fast corner. The cause is not found yet; the boundary bench of finding R5 is the test that should show it.
