@@ -41,7 +41,7 @@ Every figure below comes from `signoff run signoff/khogro.toml`, run by `.ci/run
 | hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | 0 LSB, at the search's 0.02 LSB resolution | hold bench, schematic |
 | ring_leakage (stretch) | at most 20 nA | tt, 85 C | 3.7 nA | leakage bench, schematic |
 | paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -1.48 to +2.04 ps | paths bench, schematic |
-| settle_margin, review finding R4 | at least 0 ns | ss | 2.43 ns (settle 3.84 ns, ripple 1.41 ns) | settle bench, schematic, from `signoff sim` |
+| settle_margin, review finding R4 | at least 0 ns | ss | 2.43 ns (settle 3.84 ns, ripple 1.41 ns) | settle bench, schematic |
 
 The ring runs at 10.9 ps a raw step at tt (period 327 ps), 17.1 ps at ss and 7.4 ps at ff and -20 C, from the ring bench's periods.
 
