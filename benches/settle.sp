@@ -27,23 +27,14 @@ Xclock_buffer clock clock_source VDD 0 sg13g2_buf_4
 Xcount clock q0 q1 q2 q3 q4 q5 q6 q7 VDD 0 cnt8
 Xread_q7 q7 cnt7 VDD 0 rdbuf
 Xload_q7 nc_q7 cnt7 VDD 0 sg13g2_inv_1
-.ic v(xcount.qn0)=0 v(xcount.x0.n1)={vdd} v(xcount.x0.n2)={vdd}
-.ic v(xcount.qn1)=0 v(xcount.x1.n1)={vdd} v(xcount.x1.n2)={vdd}
-.ic v(xcount.qn2)=0 v(xcount.x2.n1)={vdd} v(xcount.x2.n2)={vdd}
-.ic v(xcount.qn3)=0 v(xcount.x3.n1)={vdd} v(xcount.x3.n2)={vdd}
-.ic v(xcount.qn4)=0 v(xcount.x4.n1)={vdd} v(xcount.x4.n2)={vdd}
-.ic v(xcount.qn5)=0 v(xcount.x5.n1)={vdd} v(xcount.x5.n2)={vdd}
-.ic v(xcount.qn6)=0 v(xcount.x6.n1)={vdd} v(xcount.x6.n2)={vdd}
-.ic v(xcount.qn7)=0 v(xcount.x7.n1)={vdd} v(xcount.x7.n2)={vdd}
-
-.ic v(q0)={vdd}
-.ic v(q1)={vdd}
-.ic v(q2)={vdd}
-.ic v(q3)={vdd}
-.ic v(q4)={vdd}
-.ic v(q5)={vdd}
-.ic v(q6)={vdd}
-.ic v(q7)={vdd}
+.ic v(q0)={vdd} v(xcount.qn0)=0 v(xcount.x0.n1)={vdd} v(xcount.x0.n2)={vdd}
+.ic v(q1)={vdd} v(xcount.qn1)=0 v(xcount.x1.n1)={vdd} v(xcount.x1.n2)={vdd}
+.ic v(q2)={vdd} v(xcount.qn2)=0 v(xcount.x2.n1)={vdd} v(xcount.x2.n2)={vdd}
+.ic v(q3)={vdd} v(xcount.qn3)=0 v(xcount.x3.n1)={vdd} v(xcount.x3.n2)={vdd}
+.ic v(q4)={vdd} v(xcount.qn4)=0 v(xcount.x4.n1)={vdd} v(xcount.x4.n2)={vdd}
+.ic v(q5)={vdd} v(xcount.qn5)=0 v(xcount.x5.n1)={vdd} v(xcount.x5.n2)={vdd}
+.ic v(q6)={vdd} v(xcount.qn6)=0 v(xcount.x6.n1)={vdd} v(xcount.x6.n2)={vdd}
+.ic v(q7)={vdd} v(xcount.qn7)=0 v(xcount.x7.n1)={vdd} v(xcount.x7.n2)={vdd}
 
 .control
 set num_threads=1
