@@ -1,7 +1,7 @@
 * Ripple counter testbench
 .param burst=382
-* test 4.8 GHz, except 2.5 GHz at the slow corner (1.08 V), where the ring is slower
-.param rate={vdd < 1.1 ? 2.5g : 4.8g}
+* test 1.3 times the ring's frequency, 2.5 GHz at ss (1.08 V), 4.0 GHz at tt and 5.9 GHz at ff (1.32 V, -20 C)
+.param rate={vdd < 1.1 ? 2.5g : (vdd > 1.3 ? 5.9g : 4.0g)}
 .param burst_end={14n + burst/rate}
 .csparam burst_end={burst_end}
 .csparam burst_count={burst}
@@ -18,16 +18,16 @@ Vslow2 s_mid2 0 pulse(0 {vdd} {burst_end+4n} 30p 30p 2n 4n 2)
 Xdriver s_drive s_src VDD 0 sg13g2_buf_4
 Vprobe s_drive s 0
 
-* counter, every output read through a readout buffer into a kit inverter
+* counter, every output read through a following readout buffer into a kit inverter
 Xcount s q0 q1 q2 q3 q4 q5 q6 q7 VCOUNT 0 cnt8
-Xread0 q0 b0 VDD 0 rdbuf
-Xread1 q1 b1 VDD 0 rdbuf
-Xread2 q2 b2 VDD 0 rdbuf
-Xread3 q3 b3 VDD 0 rdbuf
-Xread4 q4 b4 VDD 0 rdbuf
-Xread5 q5 b5 VDD 0 rdbuf
-Xread6 q6 b6 VDD 0 rdbuf
-Xread7 q7 b7 VDD 0 rdbuf
+Xread0 q0 b0 0 VDD VDD 0 rdbuf
+Xread1 q1 b1 0 VDD VDD 0 rdbuf
+Xread2 q2 b2 0 VDD VDD 0 rdbuf
+Xread3 q3 b3 0 VDD VDD 0 rdbuf
+Xread4 q4 b4 0 VDD VDD 0 rdbuf
+Xread5 q5 b5 0 VDD VDD 0 rdbuf
+Xread6 q6 b6 0 VDD VDD 0 rdbuf
+Xread7 q7 b7 0 VDD VDD 0 rdbuf
 Xload0 l0 b0 VDD 0 sg13g2_inv_1
 Xload1 l1 b1 VDD 0 sg13g2_inv_1
 Xload2 l2 b2 VDD 0 sg13g2_inv_1
