@@ -5,6 +5,7 @@
 .param first_edge = 10n
 .param release = 10.3n
 .param interval = 2.000n
+.csparam interval_ps = {interval * 1e12}
 .param input_delay = 19n
 .param first_conversion = 390n
 
@@ -91,38 +92,35 @@ meas tran done_at when v(cal_done)=$&vhalf rise=1
 let cal_time = (done_at - 10.3e-9) * 1e9
 echo cal_time_ns = $&cal_time
 
-* Read the latched code in each reference period where valid is high
-* valid stays high through back-to-back codes, so each period is read on its own, 5 ns after the rising edge.
-let ideal = 2000 / 30
+* Sample valid and the code in each reference period, 5 ns after the rising edge
+* valid stays high through back-to-back codes, so each period is sampled on its own. The post script decodes them.
+let vsupply = v(VDD)[0]
+echo code_setup vdd $&vsupply interval_ps $&interval_ps
 meas tran first_valid when v(valid)=$&vhalf rise=1
 let tread = first_valid + 5e-9
 let k = 0
 while (k lt 8) and (tread lt 640e-9)
   meas tran valid_level find v(valid) at=$&tread
+  meas tran bit0 find v(code0) at=$&tread
+  meas tran bit1 find v(code1) at=$&tread
+  meas tran bit2 find v(code2) at=$&tread
+  meas tran bit3 find v(code3) at=$&tread
+  meas tran bit4 find v(code4) at=$&tread
+  meas tran bit5 find v(code5) at=$&tread
+  meas tran bit6 find v(code6) at=$&tread
+  meas tran bit7 find v(code7) at=$&tread
+  meas tran bit8 find v(code8) at=$&tread
+  meas tran bit9 find v(code9) at=$&tread
+  meas tran bit10 find v(code10) at=$&tread
+  meas tran bit11 find v(code11) at=$&tread
+  meas tran bit12 find v(code12) at=$&tread
+  meas tran bit13 find v(code13) at=$&tread
+  meas tran bit14 find v(code14) at=$&tread
+  echo code_sample $&tread $&valid_level $&bit0 $&bit1 $&bit2 $&bit3 $&bit4 $&bit5 $&bit6 $&bit7 $&bit8 $&bit9 $&bit10 $&bit11 $&bit12 $&bit13 $&bit14
   if valid_level gt vhalf
-    meas tran bit0 find v(code0) at=$&tread
-    meas tran bit1 find v(code1) at=$&tread
-    meas tran bit2 find v(code2) at=$&tread
-    meas tran bit3 find v(code3) at=$&tread
-    meas tran bit4 find v(code4) at=$&tread
-    meas tran bit5 find v(code5) at=$&tread
-    meas tran bit6 find v(code6) at=$&tread
-    meas tran bit7 find v(code7) at=$&tread
-    meas tran bit8 find v(code8) at=$&tread
-    meas tran bit9 find v(code9) at=$&tread
-    meas tran bit10 find v(code10) at=$&tread
-    meas tran bit11 find v(code11) at=$&tread
-    meas tran bit12 find v(code12) at=$&tread
-    meas tran bit13 find v(code13) at=$&tread
-    meas tran bit14 find v(code14) at=$&tread
-    let code = ((bit0 gt vhalf) * 1 + (bit1 gt vhalf) * 2 + (bit2 gt vhalf) * 4 + (bit3 gt vhalf) * 8 + (bit4 gt vhalf) * 16 + (bit5 gt vhalf) * 32 + (bit6 gt vhalf) * 64 + (bit7 gt vhalf) * 128 + (bit8 gt vhalf) * 256 + (bit9 gt vhalf) * 512 + (bit10 gt vhalf) * 1024 + (bit11 gt vhalf) * 2048 + (bit12 gt vhalf) * 4096 + (bit13 gt vhalf) * 8192 + (bit14 gt vhalf) * 16384) / 8
-    let error = code - ideal
-    echo conversion at $&tread code $&code LSB
-    echo error_lsb = $&error
     let k = k + 1
   end
   let tread = tread + 20e-9
 end
-echo conversions = $&k
 .endc
 .end

@@ -25,18 +25,21 @@ module khogro_logic (
     // Scale 12.3 code = (2R - 2o) * 32000 / (3 * 4G), as K / 2^16
     localparam logic [31:0] SCALE_NUMERATOR = 32'd32000 << 16;
 
-    typedef enum logic [1:0] {RESET, ARM, CALIBRATE, CONVERT} state_t;
+    typedef enum logic [2:0] {RESET, ARM, CALIBRATE, CONVERT, PARK} state_t;
 
     state_t       state;
     logic         release_sync;
     logic [2:0]   request_sync;
     logic         request_pending;
+    logic         request_waited;
     logic [4:0]   step;
+    logic [2:0]   idle_periods;
 
     logic [14:0]  sample_ph;
     logic [7:0]   sample_cnt;
     logic         sample_sb;
     logic         sample_done;
+    logic         sample_tog;
 
     logic [14:0]  bank_ph [4];
     logic [7:0]   bank_cnt [4];
@@ -63,29 +66,6 @@ module khogro_logic (
     logic [12:0]  difference;
     logic         ring_reset_hold;
 
-    // Count the ring position of the sample
-    function automatic logic [4:0] decode_phase(input logic [14:0] nodes);
-        logic [14:0] thermometer;
-        logic [4:0]  ones;
-        thermometer = nodes ^ 15'b010_1010_1010_1010;
-        ones = '0;
-        for (int i = 0; i < 15; i++) ones = ones + 5'(thermometer[i]);
-        if (thermometer[0]) return ones - 5'd1;
-        return 5'd29 - ones;
-    endfunction
-
-    // Merge count and phase, correcting the count near the rise of p0
-    function automatic logic [12:0] absolute(input logic [14:0] nodes, input logic [7:0] count,
-                                             input logic schmitt);
-        logic [4:0] phase;
-        logic [7:0] periods;
-        phase = decode_phase(nodes);
-        periods = count;
-        if (phase <= 5'd7 && !schmitt) periods = count + 8'd1;
-        else if (phase >= 5'd22 && schmitt) periods = count - 8'd1;
-        return 13'(periods) * 13'(STEPS) + 13'(phase);
-    endfunction
-
     function automatic logic [12:0] modular_difference(input logic [12:0] later, input logic [12:0] earlier);
         if (later >= earlier) return later - earlier;
         return 13'(WRAP) - earlier + later;
@@ -96,10 +76,23 @@ module khogro_logic (
     endfunction
 
     // Read captures while converting and direct samples while calibrating
+    logic [14:0] reading_ph;
+    logic [7:0]  reading_cnt;
+    logic        reading_sb;
+    logic [4:0]  reading_phase;
     assign capture_ready = read_pointer != pointer_sync2;
-    assign reading = (state == CONVERT)
-        ? absolute(bank_ph[read_pointer], bank_cnt[read_pointer], bank_sb[read_pointer])
-        : absolute(sample_ph, sample_cnt, sample_sb);
+    assign reading_ph  = (state == CONVERT) ? bank_ph[read_pointer]  : sample_ph;
+    assign reading_cnt = (state == CONVERT) ? bank_cnt[read_pointer] : sample_cnt;
+    assign reading_sb  = (state == CONVERT) ? bank_sb[read_pointer]  : sample_sb;
+
+    khogro_reading ring_reading (
+        .ph      (reading_ph),
+        .cnt     (reading_cnt),
+        .sb      (reading_sb),
+        .phase   (reading_phase),
+        .reading (reading)
+    );
+
     assign difference = modular_difference(reading, reference);
 
     // Release reset through one flop; the state register is the second stage
@@ -113,6 +106,7 @@ module khogro_logic (
         sample_cnt  <= cnt;
         sample_sb   <= sb;
         sample_done <= done;
+        sample_tog  <= tog;
     end
 
     // Capture the settled core on the rising edge of done, so windows across a sampling edge are read
@@ -142,6 +136,8 @@ module khogro_logic (
         if (!rst_n) request_sync <= '0;
         else request_sync <= {request_sync[1:0], cal_req};
 
+    logic request_event;
+    assign request_event = request_sync[1] && !request_sync[2];
     assign ring_rst = !rst_n || ring_reset_hold;
 
     // Divide once per calibration; the result is read two cycles after its inputs settle
@@ -175,6 +171,8 @@ module khogro_logic (
             valid           <= 1'b0;
             overrange       <= 1'b0;
             request_pending <= 1'b0;
+            request_waited  <= 1'b0;
+            idle_periods    <= '0;
             reference       <= '0;
             reference_tog   <= 1'b0;
             read_pointer    <= '0;
@@ -188,7 +186,7 @@ module khogro_logic (
         end else begin
             valid     <= 1'b0;
             overrange <= 1'b0;
-            if (request_sync[1] && !request_sync[2]) request_pending <= 1'b1;
+            if (request_event) request_pending <= 1'b1;
 
             case (state)
                 // Take the reference reading on the releasing edge
@@ -290,13 +288,6 @@ module khogro_logic (
                     // so only a fourth low sample with no capture since marks a window that never closed.
                     if (sample_done) begin
                         open_edges <= '0;
-                        if (request_pending && !capture_ready) begin
-                            request_pending <= 1'b0;
-                            ring_reset_hold <= 1'b1;
-                            cal_sel         <= 1'b1;
-                            cal_done        <= 1'b0;
-                            state           <= ARM;
-                        end
                     end else if (capture_ready) begin
                         open_edges <= '0;
                     end else if (open_edges == 3'd3) begin
@@ -305,6 +296,49 @@ module khogro_logic (
                         open_edges     <= 3'd4;
                     end else if (open_edges != 3'd4) begin
                         open_edges <= open_edges + 3'd1;
+                    end
+
+                    // Count idle periods, with no window and no capture on its way
+                    if (!sample_done || capture_ready || pointer_sync1 != pointer_sync2) idle_periods <= '0;
+                    else if (idle_periods != 3'd4) idle_periods <= idle_periods + 3'd1;
+
+                    // Take a request at a settled edge, or close the gate at the second edge
+                    if (request_pending || request_event) begin
+                        request_waited <= 1'b1;
+                        if ((sample_done && !capture_ready) || request_waited) begin
+                            request_pending <= 1'b0;
+                            request_waited  <= 1'b0;
+                            ring_reset_hold <= 1'b1;
+                            cal_sel         <= 1'b1;
+                            cal_done        <= 1'b0;
+                            state           <= ARM;
+                        end
+                    // Park an idle ring in its set state for one period
+                    // A held level would set the ring again after every later window, before done captures it.
+                    end else if (idle_periods == 3'd4 && sample_done && !capture_ready) begin
+                        ring_reset_hold <= 1'b1;
+                        idle_periods    <= '0;
+                        step            <= '0;
+                        state           <= PARK;
+                    end
+                end
+
+                // Release the park and take the set state as the reference
+                // The sample of the releasing edge holds the set ring, so it is read one edge later. Captures that
+                // reach ref_clk before the third edge come from before the park, or from a window that ring_rst
+                // cut, and are dropped.
+                PARK: begin
+                    step            <= step + 5'd1;
+                    ring_reset_hold <= 1'b0;
+                    if (capture_ready) read_pointer <= gray_next(read_pointer);
+                    if (step == 5'd1) begin
+                        reference      <= reading;
+                        reference_tog  <= sample_tog;
+                        need_reference <= 1'b0;
+                    end
+                    if (step == 5'd2) begin
+                        open_edges <= '0;
+                        state      <= CONVERT;
                     end
                 end
 

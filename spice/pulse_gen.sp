@@ -1,5 +1,7 @@
 * Start stop gate pulse generator
 .subckt pulse_gen start stop cal_start_d cal_stop_d cal_sel ref_clk clear en en_b done tog VDD VSS
+.include launch_flop.sp
+.include edge_mux.sp
 
 * Buffer clear
 XMC1 clear_b clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, static most of the time
@@ -21,102 +23,13 @@ XMK2 launch_gate_n sel VSS VSS sg13_lv_nmos w=2u l=0.13u $ shared, fast edge
 XMK3 launch_gate_b ref_clk VDD VDD sg13_lv_pmos w=4u l=0.13u $ shared, fast launch edge
 XMK4 launch_gate_b sel VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static
 
-* Buffer launch clocks
-* Each launch flip-flop has its own clock inverters. A shared pair would see the idle
-* flip-flop's pass gates, whose gate charge depends on its state, and the start and stop
-* launches would differ by several picoseconds.
-XMK5 start_clock_b launch_gate_b VSS VSS sg13_lv_nmos w=2u l=0.26u $ launch edge, long for matching
-XMK6 start_clock_b launch_gate_b VDD VDD sg13_lv_pmos w=2u l=0.26u $ launch edge, long for matching
-XMK7 start_clock start_clock_b VSS VSS sg13_lv_nmos w=1u l=0.26u $ launch edge, long for matching
-XMK8 start_clock start_clock_b VDD VDD sg13_lv_pmos w=4u l=0.26u $ launch edge, long for matching
-XMK9 stop_clock_b launch_gate_b VSS VSS sg13_lv_nmos w=2u l=0.26u $ launch edge, long for matching
-XMK10 stop_clock_b launch_gate_b VDD VDD sg13_lv_pmos w=2u l=0.26u $ launch edge, long for matching
-XMK11 stop_clock stop_clock_b VSS VSS sg13_lv_nmos w=1u l=0.26u $ launch edge, long for matching
-XMK12 stop_clock stop_clock_b VDD VDD sg13_lv_pmos w=4u l=0.26u $ launch edge, long for matching
+* Launch start and stop on the ref_clk falling edge
+Xlaunch_start cal_start_d launch_gate_b clear_b clear_i cal_start VDD VSS launch_flop
+Xlaunch_stop cal_stop_d launch_gate_b clear_b clear_i cal_stop VDD VSS launch_flop
 
-* Launch start on the ref_clk falling edge
-XMLA1 cal_start_d start_clock_b start_m1 VSS sg13_lv_nmos w=0.3u l=0.13u $ master input, not timed
-XMLA2 cal_start_d start_clock start_m1 VDD sg13_lv_pmos w=0.3u l=0.13u $ master input, not timed
-XMLA3 start_m2 start_m1 VDD VDD sg13_lv_pmos w=1u l=0.26u $ holds the idle level, long like its pair
-XMLA4 start_m2 clear_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ reset only
-XMLA5 start_m2 start_m1 start_ma VSS sg13_lv_nmos w=2u l=0.26u $ drives the launch edge, long for matching
-XMLA6 start_ma clear_b VSS VSS sg13_lv_nmos w=2u l=0.26u $ in series with the launch edge, long for matching
-XMLA7 start_m1 start_m2 start_mp VDD sg13_lv_pmos w=0.15u l=0.13u $ weak keeper
-XMLA8 start_mp start_clock_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak keeper
-XMLA9 start_m1 start_m2 start_mn VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
-XMLA10 start_mn start_clock VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
-XMLA11 start_m2 start_clock start_s1 VSS sg13_lv_nmos w=2u l=0.26u $ passes the launch edge, long for matching
-XMLA12 start_m2 start_clock_b start_s1 VDD sg13_lv_pmos w=2u l=0.26u $ passes the launch edge, long for matching
-XMLA13 start_s2 start_s1 start_sp VDD sg13_lv_pmos w=0.3u l=0.13u $ state only
-XMLA14 start_sp clear_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ state only
-XMLA15 start_s2 start_s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ state only
-XMLA16 start_s2 clear_i VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ state only
-XMLA17 start_s1 start_s2 start_sq VDD sg13_lv_pmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLA18 start_sq start_clock VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLA19 start_s1 start_s2 start_sn VSS sg13_lv_nmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLA20 start_sn start_clock_b VSS VSS sg13_lv_nmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLA21 cal_start start_s1 VSS VSS sg13_lv_nmos w=1.5u l=0.26u $ launch edge driver, long for matching
-XMLA22 cal_start start_s1 VDD VDD sg13_lv_pmos w=4u l=0.26u $ launch edge driver, long for matching
-
-* Launch stop on the ref_clk falling edge
-* Keep this group a copy of the start group, device for device.
-XMLB1 cal_stop_d stop_clock_b stop_m1 VSS sg13_lv_nmos w=0.3u l=0.13u $ master input, not timed
-XMLB2 cal_stop_d stop_clock stop_m1 VDD sg13_lv_pmos w=0.3u l=0.13u $ master input, not timed
-XMLB3 stop_m2 stop_m1 VDD VDD sg13_lv_pmos w=1u l=0.26u $ holds the idle level, long like its pair
-XMLB4 stop_m2 clear_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ reset only
-XMLB5 stop_m2 stop_m1 stop_ma VSS sg13_lv_nmos w=2u l=0.26u $ drives the launch edge, long for matching
-XMLB6 stop_ma clear_b VSS VSS sg13_lv_nmos w=2u l=0.26u $ in series with the launch edge, long for matching
-XMLB7 stop_m1 stop_m2 stop_mp VDD sg13_lv_pmos w=0.15u l=0.13u $ weak keeper
-XMLB8 stop_mp stop_clock_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak keeper
-XMLB9 stop_m1 stop_m2 stop_mn VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
-XMLB10 stop_mn stop_clock VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
-XMLB11 stop_m2 stop_clock stop_s1 VSS sg13_lv_nmos w=2u l=0.26u $ passes the launch edge, long for matching
-XMLB12 stop_m2 stop_clock_b stop_s1 VDD sg13_lv_pmos w=2u l=0.26u $ passes the launch edge, long for matching
-XMLB13 stop_s2 stop_s1 stop_sp VDD sg13_lv_pmos w=0.3u l=0.13u $ state only
-XMLB14 stop_sp clear_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ state only
-XMLB15 stop_s2 stop_s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ state only
-XMLB16 stop_s2 clear_i VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ state only
-XMLB17 stop_s1 stop_s2 stop_sq VDD sg13_lv_pmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLB18 stop_sq stop_clock VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLB19 stop_s1 stop_s2 stop_sn VSS sg13_lv_nmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLB20 stop_sn stop_clock_b VSS VSS sg13_lv_nmos w=0.15u l=0.26u $ weak keeper, long for matching
-XMLB21 cal_stop stop_s1 VSS VSS sg13_lv_nmos w=1.5u l=0.26u $ launch edge driver, long for matching
-XMLB22 cal_stop stop_s1 VDD VDD sg13_lv_pmos w=4u l=0.26u $ launch edge driver, long for matching
-
-* Select start
-* Each data input sits at the same place in its first NAND, and the output NAND has
-* two half stacks in swapped order, so both data paths see the same gates.
-XMXA1 start_in_b start VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXA2 start_in_b sel_b VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXA3 start_in_b start start_ia VSS sg13_lv_nmos w=3u l=0.26u $ timed edge, long for matching
-XMXA4 start_ia sel_b VSS VSS sg13_lv_nmos w=3u l=0.26u $ in series with the timed edge, long for matching
-XMXA5 start_cal_b cal_start VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXA6 start_cal_b sel VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXA7 start_cal_b cal_start start_ca VSS sg13_lv_nmos w=3u l=0.26u $ timed edge, long for matching
-XMXA8 start_ca sel VSS VSS sg13_lv_nmos w=3u l=0.26u $ in series with the timed edge, long for matching
-XMXA9 start_sel start_in_b VDD VDD sg13_lv_pmos w=3u l=0.26u $ timed edge, long for matching
-XMXA10 start_sel start_cal_b VDD VDD sg13_lv_pmos w=3u l=0.26u $ timed edge, long for matching
-XMXA11 start_sel start_in_b start_oa VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-XMXA12 start_oa start_cal_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-XMXA13 start_sel start_cal_b start_ob VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-XMXA14 start_ob start_in_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-
-* Select stop
-* Keep this group a copy of the start group, device for device.
-XMXB1 stop_in_b stop VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXB2 stop_in_b sel_b VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXB3 stop_in_b stop stop_ia VSS sg13_lv_nmos w=3u l=0.26u $ timed edge, long for matching
-XMXB4 stop_ia sel_b VSS VSS sg13_lv_nmos w=3u l=0.26u $ in series with the timed edge, long for matching
-XMXB5 stop_cal_b cal_stop VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXB6 stop_cal_b sel VDD VDD sg13_lv_pmos w=1u l=0.13u $ returns low, not timed
-XMXB7 stop_cal_b cal_stop stop_ca VSS sg13_lv_nmos w=3u l=0.26u $ timed edge, long for matching
-XMXB8 stop_ca sel VSS VSS sg13_lv_nmos w=3u l=0.26u $ in series with the timed edge, long for matching
-XMXB9 stop_sel stop_in_b VDD VDD sg13_lv_pmos w=3u l=0.26u $ timed edge, long for matching
-XMXB10 stop_sel stop_cal_b VDD VDD sg13_lv_pmos w=3u l=0.26u $ timed edge, long for matching
-XMXB11 stop_sel stop_in_b stop_oa VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-XMXB12 stop_oa stop_cal_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-XMXB13 stop_sel stop_cal_b stop_ob VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
-XMXB14 stop_ob stop_in_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half stack, returns low
+* Select the input or the calibration edges
+Xselect_start start cal_start sel sel_b start_sel VDD VSS edge_mux
+Xselect_stop stop cal_stop sel sel_b stop_sel VDD VSS edge_mux
 
 * Set open on the selected start
 XMGA1 open_clock_b start_sel VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ local clock, edge sets en
@@ -183,22 +96,22 @@ XMW6 window rearm VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ clears en at clear
 
 * Split into true and complement
 * The pass gate stands in for an inverter's delay, so en and en_b start from one node.
-XMT1 window_b window VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ split point, drives both branches
-XMT2 window_b window VDD VDD sg13_lv_pmos w=5u l=0.13u $ split point, drives both branches
-XMT3 gate_en_b window_b VSS VSS sg13_lv_nmos w=3.8u l=0.13u $ drives the larger en_b driver gate
-XMT4 gate_en_b window_b VDD VDD sg13_lv_pmos w=6.8u l=0.13u $ drives the larger en_b driver gate
-XMT5 window_b VDD gate_en VSS sg13_lv_nmos w=2.5u l=0.13u $ pass gate, matched to XMT3 and XMT4
-XMT6 window_b VSS gate_en VDD sg13_lv_pmos w=3.75u l=0.13u $ pass gate, matched to XMT3 and XMT4
+XMT1 window_b window VSS VSS sg13_lv_nmos w=2u l=0.13u $ split point, drives both branches
+XMT2 window_b window VDD VDD sg13_lv_pmos w=4u l=0.13u $ split point, drives both branches
+XMT3 gate_en_b window_b VSS VSS sg13_lv_nmos w=2.85u l=0.13u $ drives the larger en_b driver gate
+XMT4 gate_en_b window_b VDD VDD sg13_lv_pmos w=5.1u l=0.13u $ drives the larger en_b driver gate
+XMT5 window_b VDD gate_en VSS sg13_lv_nmos w=2.4u l=0.13u $ pass gate, matched to XMT3 and XMT4
+XMT6 window_b VSS gate_en VDD sg13_lv_pmos w=3.55u l=0.13u $ pass gate, matched to XMT3 and XMT4
 XMT7 gate_en gate_en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ weak, aligns the two edges
 XMT8 gate_en gate_en_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak, aligns the two edges
 XMT9 gate_en_b gate_en VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ weak, aligns the two edges
 XMT10 gate_en_b gate_en VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak, aligns the two edges
 
 * Drive en and en_b
-XMD1 en gate_en VSS VSS sg13_lv_nmos w=5u l=0.13u $ matched to XMD4 on 15 footer gates of 5u
-XMD2 en gate_en VDD VDD sg13_lv_pmos w=10u l=0.13u $ matched to XMD3 on 15 footer gates of 5u
-XMD3 en_b gate_en_b VSS VSS sg13_lv_nmos w=12.5u l=0.13u $ matched to XMD2 on 15 header gates of 10u
-XMD4 en_b gate_en_b VDD VDD sg13_lv_pmos w=17.5u l=0.13u $ matched to XMD1 on 15 header gates of 10u
+XMD1 en gate_en VSS VSS sg13_lv_nmos w=4.25u l=0.13u $ matched to XMD4 on 15 footer gates of 4.2u
+XMD2 en gate_en VDD VDD sg13_lv_pmos w=8.5u l=0.13u $ matched to XMD3 on 15 footer gates of 4.2u
+XMD3 en_b gate_en_b VSS VSS sg13_lv_nmos w=8.1u l=0.13u $ matched to XMD2 on 15 header gates of 7.5u
+XMD4 en_b gate_en_b VDD VDD sg13_lv_pmos w=11.4u l=0.13u $ matched to XMD1 on 15 header gates of 7.5u
 
 * Delay rearm
 * Stages alternate a long pull-up and a long pull-down, so the closing edge ripples

@@ -60,20 +60,35 @@ module logic_tb;
     end
 
     // Advance the ring position while the gate is open
+    // The counter counts a period when the position passes the Schmitt lag, and ring_rst sets phase 29 without a count.
+    // The model's lag sits a few steps off the logic's constant (+lag_offset=N), so that the count correction is used.
+    integer LAG, lag_offset;
+    initial begin
+        if (!$value$plusargs("lag_offset=%d", lag_offset)) lag_offset = 5;
+        LAG = dut.ring_reading.LAG + lag_offset;
+        $display("model lag %0d raw steps, logic constant %0d", LAG, dut.ring_reading.LAG);
+    end
     real position = 29.0;
-    integer steps, phase, ones;
+    real advanced;
+    integer periods = 0;
+    integer steps, phase, ones, lagged;
     always #1 begin
         if (ring_rst) position = $floor(position / 30.0) * 30.0 + 29.0;
-        else if (en) position = position + 1.0 / stage_ps;
+        else if (en) begin
+            advanced = position + 1.0 / stage_ps;
+            if ($floor((advanced - LAG) / 30.0) > $floor((position - LAG) / 30.0)) periods = periods + 1;
+            position = advanced;
+        end
 
         // Present the frozen ring as node levels, count and Schmitt output
         steps = $rtoi($floor(position));
         phase = steps % 30;
-        cnt = 8'((steps / 30) % 256);
+        lagged = (phase - LAG + 30) % 30;
+        cnt = 8'(periods % 256);
         ones = (phase <= 14) ? phase + 1 : 29 - phase;
         for (int i = 0; i < 15; i++)
             ph[i] = ((phase <= 14) ? (i < ones) : (i >= 15 - ones)) ^ (i % 2 == 1);
-        sb = phase <= 14;
+        sb = lagged < 15;
         done = settled;
         tog = toggle;
     end
@@ -126,6 +141,13 @@ module logic_tb;
     endtask
 
     real release_time, cal_time;
+    // Count park pulses and codes
+    integer parks = 0;
+    integer codes_seen = 0;
+    real request_time, wait_time;
+    always @(posedge ring_rst) if (rst_n && cal_done) parks = parks + 1;
+    always @(posedge valid) codes_seen = codes_seen + 1;
+
     initial begin
         $display("logic bench: reset, calibration and conversions");
         #15000;
@@ -167,12 +189,113 @@ module logic_tb;
             convert_train(4, 20000.0, 9000.0, 2);
             repeat (4) check(20000.0);
         join
+
+        // Park an idle ring, then convert
+        $display("long idle gap with its park pulse");
+        repeat (12) @(posedge ref_clk);
+        if (parks == 0) begin
+            failures = failures + 1;
+            $display("FAIL no park pulse in 12 idle periods");
+        end
+        @(negedge ring_rst);
+        fork
+            convert_train(3, 2000.0, 3000.0, 1);
+            repeat (3) check(2000.0);
+        join
+
+        // Start a window inside the park pulse
+        $display("start during the park pulse");
+        @(posedge ring_rst);
+        #5000;
+        start = 1'b1;
+        #2000;
+        stop = 1'b1;
+        #2000;
+        start = 1'b0;
+        stop = 1'b0;
+        codes_seen = 0;
+        repeat (3) @(posedge ref_clk);
+        if (codes_seen != 0) begin
+            failures = failures + 1;
+            $display("FAIL %0d codes from a window inside the park pulse", codes_seen);
+        end else
+            $display("ok no code from a window inside the park pulse");
+        fork
+            convert_train(3, 2000.0, 3000.0, 1);
+            repeat (3) check(2000.0);
+        join
+
+        // Request a calibration among windows across every sampling edge
+        $display("calibration request during straddling windows");
+        fork
+            convert_train(12, 2000.0, 19000.0, 1);
+            begin
+                repeat (3) @(posedge ref_clk);
+                #7000;
+                request_time = $realtime;
+                cal_req = 1'b1;
+                @(negedge cal_done);
+                wait_time = ($realtime - request_time) / 1000.0;
+                $display("calibration taken %0.1f ns after the request", wait_time);
+                if (wait_time > 80.0) begin
+                    failures = failures + 1;
+                    $display("FAIL request waited %0.1f ns", wait_time);
+                end
+                cal_req = 1'b0;
+                @(posedge cal_done);
+            end
+        join
+        // The first window after calibration gives the reference and no code
+        fork
+            convert_train(5, 2000.0, 19000.0, 1);
+            repeat (4) check(2000.0);
+        join
+
+        // Calibrate after a window that left the Schmitt output high
+        $display("calibration after a window that left sb high");
+        convert(stage_ps * (30 + (LAG + 5 - phase + 30) % 30) - (stop_delay_ps - start_delay_ps) + stage_ps / 2, 3000.0);
+        repeat (2) @(posedge ref_clk);
+        if (!sb) begin
+            failures = failures + 1;
+            $display("FAIL the window left sb low");
+        end
+        cal_req = 1'b1;
+        @(posedge cal_done);
+        cal_req = 1'b0;
+        fork
+            convert_train(5, 2000.0, 3000.0, 1);
+            repeat (4) check(2000.0);
+        join
+
+        // Reset inside an open window
+        $display("reset inside a window");
+        @(posedge ref_clk);
+        #3000;
+        start = 1'b1;
+        #1000;
+        rst_n = 1'b0;
+        #4000;
+        start = 1'b0;
+        @(posedge ref_clk);
+        #300;
+        rst_n = 1'b1;
+        release_time = $realtime;
+        @(posedge cal_done);
+        cal_time = ($realtime - release_time) / 1000.0;
+        $display("calibration done after %0.1f ns", cal_time);
+        if (cal_time > 400.0) failures = failures + 1;
+        fork
+            convert_train(5, 2000.0, 3000.0, 1);
+            repeat (4) check(2000.0);
+        join
+
         $display("%0d failures", failures);
         $finish;
     end
 
+
     initial begin
-        #3000000;
+        #6000000;
         $display("FAIL watchdog");
         $finish;
     end

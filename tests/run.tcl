@@ -23,6 +23,11 @@ proc step {name command} {
 # Check the logic against the behavioural core
 step "logic bench" {make -s logic}
 
+# Test the benches' own measurements
+foreach test [lsort [glob tests/test_*.tcl]] {
+    step "measurement [file rootname [file tail $test]]" [list tclsh $test]
+}
+
 # Sign off every configuration
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match "*.limits.toml" $config]} continue
