@@ -1,7 +1,7 @@
 * Gate pulse generator settle flag, toggle and enable skew
 
 * Switch sizes of one ring stage
-.param w_footer=5u w_header=10u
+.param w_footer=4.2u w_header=7.5u
 * estimated wire load of each enable line along the ring
 .param c_enable_wire=25f
 .csparam half={vdd/2}

@@ -4,21 +4,21 @@
 .include schmitt.sp
 
 * Ring stages, each node driven from one, three and five nodes back
-Xstage0 p14 p12 p10 p0 en en_b VDD VSS gro_stage
-Xstage1 p0 p13 p11 p1 en en_b VDD VSS gro_stage
-Xstage2 p1 p14 p12 p2 en en_b VDD VSS gro_stage
-Xstage3 p2 p0 p13 p3 en en_b VDD VSS gro_stage
-Xstage4 p3 p1 p14 p4 en en_b VDD VSS gro_stage
-Xstage5 p4 p2 p0 p5 en en_b VDD VSS gro_stage
-Xstage6 p5 p3 p1 p6 en en_b VDD VSS gro_stage
-Xstage7 p6 p4 p2 p7 en en_b VDD VSS gro_stage
-Xstage8 p7 p5 p3 p8 en en_b VDD VSS gro_stage
-Xstage9 p8 p6 p4 p9 en en_b VDD VSS gro_stage
-Xstage10 p9 p7 p5 p10 en en_b VDD VSS gro_stage
-Xstage11 p10 p8 p6 p11 en en_b VDD VSS gro_stage
-Xstage12 p11 p9 p7 p12 en en_b VDD VSS gro_stage
-Xstage13 p12 p10 p8 p13 en en_b VDD VSS gro_stage
-Xstage14 p13 p11 p9 p14 en en_b VDD VSS gro_stage
+Xstage0 p14 p12 p10 p0 tap0 en en_b VDD VSS gro_stage
+Xstage1 p0 p13 p11 p1 tap1 en en_b VDD VSS gro_stage
+Xstage2 p1 p14 p12 p2 tap2 en en_b VDD VSS gro_stage
+Xstage3 p2 p0 p13 p3 tap3 en en_b VDD VSS gro_stage
+Xstage4 p3 p1 p14 p4 tap4 en en_b VDD VSS gro_stage
+Xstage5 p4 p2 p0 p5 tap5 en en_b VDD VSS gro_stage
+Xstage6 p5 p3 p1 p6 tap6 en en_b VDD VSS gro_stage
+Xstage7 p6 p4 p2 p7 tap7 en en_b VDD VSS gro_stage
+Xstage8 p7 p5 p3 p8 tap8 en en_b VDD VSS gro_stage
+Xstage9 p8 p6 p4 p9 tap9 en en_b VDD VSS gro_stage
+Xstage10 p9 p7 p5 p10 tap10 en en_b VDD VSS gro_stage
+Xstage11 p10 p8 p6 p11 tap11 en en_b VDD VSS gro_stage
+Xstage12 p11 p9 p7 p12 tap12 en en_b VDD VSS gro_stage
+Xstage13 p12 p10 p8 p13 tap13 en en_b VDD VSS gro_stage
+Xstage14 p13 p11 p9 p14 tap14 en en_b VDD VSS gro_stage
 
 * Invert ring reset
 XMRN ring_rst_b ring_rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -58,7 +58,8 @@ XMRN14 p14 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ri
 XMRP14 p14 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
 
 * Read p0
-Xtrigger p0 trigger en en_b VDD VSS schmitt
+* The tap inverter of stage 0 and this latch make the Schmitt trigger. The tap inverter stops with the ring, while the latch, the buffers below and the counter run on, so an edge of s that has begun at a freeze still reaches the counter.
+Xtrigger tap0 trigger ring_rst_b VDD VSS schmitt
 
 * Buffer the trigger output
 XMBN1 trigger_b trigger VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -66,36 +67,6 @@ XMBP1 trigger_b trigger VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMBN2 s trigger_b VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ drives the counter clock and one readout buffer
 XMBP2 s trigger_b VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 
-* Load the other nodes like p0
-* Give each node the trigger's input gates alone, tied off at the rails. A full trigger copy on every node cost 14 transistors a node in simulation for a small change in load.
-XMDN1 VSS p1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP1 VDD p1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN2 VSS p2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP2 VDD p2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN3 VSS p3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP3 VDD p3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN4 VSS p4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP4 VDD p4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN5 VSS p5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP5 VDD p5 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN6 VSS p6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP6 VDD p6 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN7 VSS p7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP7 VDD p7 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN8 VSS p8 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP8 VDD p8 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN9 VSS p9 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP9 VDD p9 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN10 VSS p10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP10 VDD p10 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN11 VSS p11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP11 VDD p11 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN12 VSS p12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP12 VDD p12 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN13 VSS p13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP13 VDD p13 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
-XMDN14 VSS p14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ two 0.2u input gates of the trigger
-XMDP14 VDD p14 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ two 0.4u input gates of the trigger
 * Add estimated wire loads
 * estimated wire load, to be replaced by the extracted layout
 Cwire_p0 p0 VSS 2f

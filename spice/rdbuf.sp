@@ -1,14 +1,21 @@
 * Readout buffer
-.subckt rdbuf in out VDD VSS
+.subckt rdbuf in out hold hold_b VDD VSS
+
+* Hold the input stage off while hold is high
+* The ring's buffers take hold from en, so they stay still while the ring runs at 3 GHz and resolve once it is frozen, long before done rises. Tie hold low and hold_b high for a buffer that always follows.
+XMNE x hold_b xn VSS sg13_lv_nmos w=0.3u l=0.13u $ between x and the input, so the running input does not couple into x
+XMPE x hold xp VDD sg13_lv_pmos w=0.3u l=0.13u
+
 * starved input stage with state bypass, a Schmitt trigger on x
-XMN1 x in ns VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum gate, input under 1 fF
+XMN1 xn in ns VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum gate, input under 1 fF
 XMNS ns VDD VSS VSS sg13_lv_nmos w=0.15u l=4u $ starves the pull-down, about 1 uA with a mid-rail input
 XMNF ns y VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ bypass closes once x is low, holding it there
-XMP1 x in ps VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum gate, input under 1 fF
+XMP1 xp in ps VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum gate, input under 1 fF
 XMPS ps VSS VDD VDD sg13_lv_pmos w=0.3u l=2u $ starves the pull-up, its channel charge matches the pull-down side
 XMPF ps y VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ bypass closes once x is high, holding it there
 XMN2 y x VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ feedback inverter, light load on x
 XMP2 y x VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+
 * output driver for one kit cell input
 XMN4 z y VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMP4 z y VDD VDD sg13_lv_pmos w=0.15u l=0.13u
