@@ -33,14 +33,14 @@ logic:
 	grep -q "^0 failures" $(BUILD)/logic/logic_tb_early.log
 
 # Convert 2.000 ns intervals at the typical corner
-convert: cosim
+convert: cosim layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 # Run every test and the whole sign-off
-test: cosim
+test: cosim layout
 	tclsh tests/run.tcl
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

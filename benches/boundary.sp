@@ -9,6 +9,8 @@
 .param spacing = 8n
 .param windows = 35
 .param start = 4n
+.param stretch = 4p
+.csparam stretch_first = {stretch}
 .csparam half = {vdd / 2}
 
 Vdd VDD 0 {vdd}
@@ -19,7 +21,7 @@ Xrst_buffer ring_rst rst_source VDD 0 sg13g2_buf_2
 Vstart start_source 0 pulse(0 {vdd} {start} 40p 40p 1n {spacing} {windows})
 Xstart_buffer start start_source VDD 0 sg13g2_buf_2
 Vstop_first stop_source stop_rest pulse(0 {vdd} {start + first} 40p 40p 1n {spacing} 1)
-Vstop_rest stop_rest 0 pulse(0 {vdd} {start + spacing + window} 40p 40p 1n {spacing} {windows - 1})
+Vstop_rest stop_rest 0 pulse(0 {vdd} {start + spacing + window} 40p 40p 1n {spacing + stretch} {windows - 1})
 Xstop_buffer stop stop_source VDD 0 sg13g2_buf_2
 
 * Hold the calibration inputs and the reference clock low
@@ -30,6 +32,12 @@ Xlow_buffer low low_source VDD 0 sg13g2_buf_2
 Xcore start stop low low low low ring_rst
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 sb done tog VDD 0 khogro_core
+
+* time step clock
+* An event every 2 ps while done is low forces the ring's time step while it runs and the counter settles, and lets the step grow to 50 ps while it is frozen. Its output drives nothing.
+Astep_clock xcore.done step_clock step_clock_model
+.model step_clock_model d_osc(cntl_array=[0 0.4 0.8 2] freq_array=[2.5e11 2.5e11 1e8 1e8]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)
 
 * readout loads, one kit cell input each
 Xload_ph0 nc_ph0 ph0 VDD 0 sg13g2_inv_1
@@ -63,28 +71,35 @@ Xload_tog nc_tog tog VDD 0 sg13g2_inv_1
 set num_threads=1
 save v(xcore.p0) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7) v(sb) v(done) v(stop)
 
-* Run a 3 ns window from the set state and two 1 ns windows from a frozen ring first
-* The 1 ns windows are about as long as the train's, whose offset they give.
+* Run a 3 ns window from the set state and four windows of about 1 ns from a frozen ring first
+* The 1 ns windows are about as long as the train's, whose offset they give. Each is 4 ps longer
+* than the one before, so that the mean of their offsets is finer than one reading's raw step.
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-tran 1p 28n 0 5p uic
+* Relax reltol to 1e-3, because with 2 ps steps it holds the ring's period within 0.1% of a 1 ps run at reltol 1e-4 (ring bench at tt and ff) and each step then takes fewer iterations.
+option reltol=1e-3
+tran 1p 44n 0 50p uic
 meas tran p0_first when v(xcore.p0)=$&half rise=1 td=4.3n
 meas tran p0_last when v(xcore.p0)=$&half rise=5 td=4.3n
 meas tran stop_edge when v(stop)=$&half rise=1 td=3n
 meas tran done_first when v(done)=$&half rise=1 td=7n
 meas tran done_second when v(done)=$&half rise=1 td=13n
 meas tran done_third when v(done)=$&half rise=1 td=21n
+meas tran done_fourth when v(done)=$&half rise=1 td=29n
+meas tran done_fifth when v(done)=$&half rise=1 td=37n
 let ring_period = (p0_last - p0_first) / 4
 let read_delay = done_first - stop_edge
 
-* Decode the set state and both windows as the logic does, without its count correction
-let position = vector(4)
-let times = vector(4)
+* Decode the set state and every window as the logic does, without its count correction
+let position = vector(6)
+let times = vector(6)
 let times[0] = 3e-9
 let times[1] = done_first
 let times[2] = done_second
 let times[3] = done_third
+let times[4] = done_fourth
+let times[5] = done_fifth
 let r = 0
-while r < 4
+while r < 6
   let t_read = times[r]
   let ones = 0
   let count = 0
@@ -114,10 +129,16 @@ end
 let step = ring_period / 30
 let offset_set = position[1] - position[0] - 3e-9 / step
 let offset_set = offset_set - 30 * floor((offset_set + 15) / 30)
-let offset_frozen = position[2] - position[1] - 1e-9 / step
-let offset_frozen = offset_frozen - 30 * floor((offset_frozen + 15) / 30)
-let offset_again = position[3] - position[2] - 1e-9 / step
-let offset_again = offset_again - 30 * floor((offset_again + 15) / 30)
+let offset_first = position[2] - position[1] - 1e-9 / step
+let offset_first = offset_first - 30 * floor((offset_first + 15) / 30)
+let offset_sum = 0
+let j = 1
+while j < 5
+  let offset_window = position[j + 1] - position[j] - (1e-9 + (j - 1) * stretch_first) / step
+  let offset_sum = offset_sum + offset_window - 30 * floor((offset_window - offset_first + 15) / 30)
+  let j = j + 1
+end
+let offset_frozen = offset_sum / 4
 let periods = ceil((0.75e-9 - 0.9 * step + offset_frozen * step) / ring_period)
 let first_new = step * (30 * periods + 0.8 - offset_set)
 let window_new = step * (30 * periods + 0.9 - offset_frozen)
@@ -126,7 +147,7 @@ let period_ps = ring_period * 1e12
 let read_delay_ns = read_delay * 1e9
 let spacing_ns = spacing_new * 1e9
 echo boundary: ring period $&period_ps ps, read delay $&read_delay_ns ns, window spacing $&spacing_ns ns
-echo boundary: window offset $&offset_set raw steps from the set state, $&offset_frozen and $&offset_again from a frozen ring, windows of $&periods periods
+echo boundary: window offset $&offset_set raw steps from the set state, $&offset_frozen from a frozen ring as the mean of four, windows of $&periods periods
 set period_s = "$&ring_period"
 set first_s = "$&first_new"
 set window_s = "$&window_new"
@@ -137,8 +158,10 @@ let stop_new = 4e-9 + 35 * spacing_new
 alterparam first = $first_s
 alterparam window = $window_s
 alterparam spacing = $spacing_s
+alterparam stretch = 0
 reset
-tran 1p $&stop_new 0 5p uic
+option reltol=1e-3
+tran 1p $&stop_new 0 50p uic
 
 * Read the core in the set state and where done rises after each stop
 * A reading whose done edge is missing is written as missing, and the merge then fails.

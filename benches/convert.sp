@@ -80,11 +80,19 @@ Xcal_sel_buffer cal_sel cal_sel_logic VDD 0 sg13g2_buf_2
 Xcal_start_buffer cal_start_d cal_start_logic VDD 0 sg13g2_buf_2
 Xcal_stop_buffer cal_stop_d cal_stop_logic VDD 0 sg13g2_buf_2
 
+* time step clock
+* An event every 2 ps while done is low forces the ring's time step while it runs and the counter settles, and lets the step grow to 50 ps while it is frozen. Its output drives nothing.
+Astep_clock xcore.done step_clock step_clock_model
+.model step_clock_model d_osc(cntl_array=[0 0.4 0.8 2] freq_array=[2.5e11 2.5e11 1e8 1e8]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)
+
 .control
 set num_threads=1
 save v(VDD) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-tran 1p 645n 0 5p uic
+* Relax reltol to 1e-3, because with 2 ps steps it holds the ring's period within 0.1% of a 1 ps run at reltol 1e-4 (ring bench at tt and ff) and each step then takes fewer iterations.
+option reltol=1e-3
+tran 1p 645n 0 50p uic
 
 * calibration time from reset release
 let vhalf = v(VDD)[0] / 2

@@ -20,14 +20,14 @@ Vprobe s_drive s 0
 
 * counter, every output read through a following readout buffer into a kit inverter
 Xcount s q0 q1 q2 q3 q4 q5 q6 q7 VCOUNT 0 cnt8
-Xread0 q0 b0 0 VDD VDD 0 rdbuf
-Xread1 q1 b1 0 VDD VDD 0 rdbuf
-Xread2 q2 b2 0 VDD VDD 0 rdbuf
-Xread3 q3 b3 0 VDD VDD 0 rdbuf
-Xread4 q4 b4 0 VDD VDD 0 rdbuf
-Xread5 q5 b5 0 VDD VDD 0 rdbuf
-Xread6 q6 b6 0 VDD VDD 0 rdbuf
-Xread7 q7 b7 0 VDD VDD 0 rdbuf
+Xread0 q0 b0 0 VDD 0 VDD VDD 0 rdbuf
+Xread1 q1 b1 0 VDD 0 VDD VDD 0 rdbuf
+Xread2 q2 b2 0 VDD 0 VDD VDD 0 rdbuf
+Xread3 q3 b3 0 VDD 0 VDD VDD 0 rdbuf
+Xread4 q4 b4 0 VDD 0 VDD VDD 0 rdbuf
+Xread5 q5 b5 0 VDD 0 VDD VDD 0 rdbuf
+Xread6 q6 b6 0 VDD 0 VDD VDD 0 rdbuf
+Xread7 q7 b7 0 VDD 0 VDD VDD 0 rdbuf
 Xload0 l0 b0 VDD 0 sg13g2_inv_1
 Xload1 l1 b1 VDD 0 sg13g2_inv_1
 Xload2 l2 b2 VDD 0 sg13g2_inv_1

@@ -38,32 +38,32 @@ Xosc en en_b ring_rst p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 s VRING 
 Xcnt s q0 q1 q2 q3 q4 q5 q6 q7 VCOUNT 0 cnt8
 
 * readout buffers
-Xread_p0 p0 ph0 en en_b VREAD 0 rdbuf
-Xread_p1 p1 ph1 en en_b VREAD 0 rdbuf
-Xread_p2 p2 ph2 en en_b VREAD 0 rdbuf
-Xread_p3 p3 ph3 en en_b VREAD 0 rdbuf
-Xread_p4 p4 ph4 en en_b VREAD 0 rdbuf
-Xread_p5 p5 ph5 en en_b VREAD 0 rdbuf
-Xread_p6 p6 ph6 en en_b VREAD 0 rdbuf
-Xread_p7 p7 ph7 en en_b VREAD 0 rdbuf
-Xread_p8 p8 ph8 en en_b VREAD 0 rdbuf
-Xread_p9 p9 ph9 en en_b VREAD 0 rdbuf
-Xread_p10 p10 ph10 en en_b VREAD 0 rdbuf
-Xread_p11 p11 ph11 en en_b VREAD 0 rdbuf
-Xread_p12 p12 ph12 en en_b VREAD 0 rdbuf
-Xread_p13 p13 ph13 en en_b VREAD 0 rdbuf
-Xread_p14 p14 ph14 en en_b VREAD 0 rdbuf
-Xread_q0 q0 cnt0 en en_b VREAD 0 rdbuf
-Xread_q1 q1 cnt1 en en_b VREAD 0 rdbuf
-Xread_q2 q2 cnt2 en en_b VREAD 0 rdbuf
-Xread_q3 q3 cnt3 en en_b VREAD 0 rdbuf
-Xread_q4 q4 cnt4 en en_b VREAD 0 rdbuf
-Xread_q5 q5 cnt5 en en_b VREAD 0 rdbuf
-Xread_q6 q6 cnt6 en en_b VREAD 0 rdbuf
-Xread_q7 q7 cnt7 en en_b VREAD 0 rdbuf
-Xread_s s sb en en_b VREAD 0 rdbuf
-Xread_done done done_out 0 VREAD VREAD 0 rdbuf
-Xread_tog tog tog_out 0 VREAD VREAD 0 rdbuf
+Xread_p0 p0 ph0 en en_b en VREAD VREAD 0 rdbuf
+Xread_p1 p1 ph1 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p2 p2 ph2 en en_b en VREAD VREAD 0 rdbuf
+Xread_p3 p3 ph3 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p4 p4 ph4 en en_b en VREAD VREAD 0 rdbuf
+Xread_p5 p5 ph5 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p6 p6 ph6 en en_b en VREAD VREAD 0 rdbuf
+Xread_p7 p7 ph7 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p8 p8 ph8 en en_b en VREAD VREAD 0 rdbuf
+Xread_p9 p9 ph9 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p10 p10 ph10 en en_b en VREAD VREAD 0 rdbuf
+Xread_p11 p11 ph11 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p12 p12 ph12 en en_b en VREAD VREAD 0 rdbuf
+Xread_p13 p13 ph13 en en_b 0 en_b VREAD 0 rdbuf
+Xread_p14 p14 ph14 en en_b en VREAD VREAD 0 rdbuf
+Xread_q0 q0 cnt0 en en_b en VREAD VREAD 0 rdbuf
+Xread_q1 q1 cnt1 en en_b en VREAD VREAD 0 rdbuf
+Xread_q2 q2 cnt2 en en_b en VREAD VREAD 0 rdbuf
+Xread_q3 q3 cnt3 en en_b en VREAD VREAD 0 rdbuf
+Xread_q4 q4 cnt4 en en_b en VREAD VREAD 0 rdbuf
+Xread_q5 q5 cnt5 en en_b en VREAD VREAD 0 rdbuf
+Xread_q6 q6 cnt6 en en_b en VREAD VREAD 0 rdbuf
+Xread_q7 q7 cnt7 en en_b en VREAD VREAD 0 rdbuf
+Xread_s s sb en en_b en VREAD VREAD 0 rdbuf
+Xread_done done done_out 0 VREAD 0 VREAD VREAD 0 rdbuf
+Xread_tog tog tog_out 0 VREAD 0 VREAD VREAD 0 rdbuf
 
 * readout loads, one kit cell input each
 Xload_ph0 nc_ph0 ph0 VDD 0 sg13g2_inv_1

@@ -29,41 +29,41 @@ Xlow_buffer low low_source VDD 0 sg13g2_buf_2
 * gate pulse and ring, calibration inputs held low
 Xpulse start stop low low low low ring_rst en en_b done tog VDD 0 pulse_gen
 Xosc en en_b ring_rst p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 s VDD 0 osc
-Xread_s s sb en en_b VDD 0 rdbuf
+Xread_s s sb en en_b en VDD VDD 0 rdbuf
 Xload_sb nc_sb sb VDD 0 sg13g2_inv_1
 Xload_done nc_done done VDD 0 sg13g2_inv_1
 Xload_tog nc_tog tog VDD 0 sg13g2_inv_1
 
 * read every node through a readout buffer into a kit inverter
-Xread_p0 p0 ph0 en en_b VDD 0 rdbuf
+Xread_p0 p0 ph0 en en_b en VDD VDD 0 rdbuf
 Xload_ph0 nc_ph0 ph0 VDD 0 sg13g2_inv_1
-Xread_p1 p1 ph1 en en_b VDD 0 rdbuf
+Xread_p1 p1 ph1 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph1 nc_ph1 ph1 VDD 0 sg13g2_inv_1
-Xread_p2 p2 ph2 en en_b VDD 0 rdbuf
+Xread_p2 p2 ph2 en en_b en VDD VDD 0 rdbuf
 Xload_ph2 nc_ph2 ph2 VDD 0 sg13g2_inv_1
-Xread_p3 p3 ph3 en en_b VDD 0 rdbuf
+Xread_p3 p3 ph3 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph3 nc_ph3 ph3 VDD 0 sg13g2_inv_1
-Xread_p4 p4 ph4 en en_b VDD 0 rdbuf
+Xread_p4 p4 ph4 en en_b en VDD VDD 0 rdbuf
 Xload_ph4 nc_ph4 ph4 VDD 0 sg13g2_inv_1
-Xread_p5 p5 ph5 en en_b VDD 0 rdbuf
+Xread_p5 p5 ph5 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph5 nc_ph5 ph5 VDD 0 sg13g2_inv_1
-Xread_p6 p6 ph6 en en_b VDD 0 rdbuf
+Xread_p6 p6 ph6 en en_b en VDD VDD 0 rdbuf
 Xload_ph6 nc_ph6 ph6 VDD 0 sg13g2_inv_1
-Xread_p7 p7 ph7 en en_b VDD 0 rdbuf
+Xread_p7 p7 ph7 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph7 nc_ph7 ph7 VDD 0 sg13g2_inv_1
-Xread_p8 p8 ph8 en en_b VDD 0 rdbuf
+Xread_p8 p8 ph8 en en_b en VDD VDD 0 rdbuf
 Xload_ph8 nc_ph8 ph8 VDD 0 sg13g2_inv_1
-Xread_p9 p9 ph9 en en_b VDD 0 rdbuf
+Xread_p9 p9 ph9 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph9 nc_ph9 ph9 VDD 0 sg13g2_inv_1
-Xread_p10 p10 ph10 en en_b VDD 0 rdbuf
+Xread_p10 p10 ph10 en en_b en VDD VDD 0 rdbuf
 Xload_ph10 nc_ph10 ph10 VDD 0 sg13g2_inv_1
-Xread_p11 p11 ph11 en en_b VDD 0 rdbuf
+Xread_p11 p11 ph11 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph11 nc_ph11 ph11 VDD 0 sg13g2_inv_1
-Xread_p12 p12 ph12 en en_b VDD 0 rdbuf
+Xread_p12 p12 ph12 en en_b en VDD VDD 0 rdbuf
 Xload_ph12 nc_ph12 ph12 VDD 0 sg13g2_inv_1
-Xread_p13 p13 ph13 en en_b VDD 0 rdbuf
+Xread_p13 p13 ph13 en en_b 0 en_b VDD 0 rdbuf
 Xload_ph13 nc_ph13 ph13 VDD 0 sg13g2_inv_1
-Xread_p14 p14 ph14 en en_b VDD 0 rdbuf
+Xread_p14 p14 ph14 en en_b en VDD VDD 0 rdbuf
 Xload_ph14 nc_ph14 ph14 VDD 0 sg13g2_inv_1
 
 .control

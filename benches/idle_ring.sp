@@ -28,43 +28,43 @@ Xdrive_en_b en_b en_b_src VDD 0 sg13g2_buf_2
 
 * Ring started from every node at mid-rail, with its readout and counter
 Xmid_osc en en_b ring_rst pmid0 pmid1 pmid2 pmid3 pmid4 pmid5 pmid6 pmid7 pmid8 pmid9 pmid10 pmid11 pmid12 pmid13 pmid14 smid VDD 0 osc
-Xmid_read_p0 pmid0 phmid0 en en_b VDD 0 rdbuf
-Xmid_read_p1 pmid1 phmid1 en en_b VDD 0 rdbuf
-Xmid_read_p2 pmid2 phmid2 en en_b VDD 0 rdbuf
-Xmid_read_p3 pmid3 phmid3 en en_b VDD 0 rdbuf
-Xmid_read_p4 pmid4 phmid4 en en_b VDD 0 rdbuf
-Xmid_read_p5 pmid5 phmid5 en en_b VDD 0 rdbuf
-Xmid_read_p6 pmid6 phmid6 en en_b VDD 0 rdbuf
-Xmid_read_p7 pmid7 phmid7 en en_b VDD 0 rdbuf
-Xmid_read_p8 pmid8 phmid8 en en_b VDD 0 rdbuf
-Xmid_read_p9 pmid9 phmid9 en en_b VDD 0 rdbuf
-Xmid_read_p10 pmid10 phmid10 en en_b VDD 0 rdbuf
-Xmid_read_p11 pmid11 phmid11 en en_b VDD 0 rdbuf
-Xmid_read_p12 pmid12 phmid12 en en_b VDD 0 rdbuf
-Xmid_read_p13 pmid13 phmid13 en en_b VDD 0 rdbuf
-Xmid_read_p14 pmid14 phmid14 en en_b VDD 0 rdbuf
-Xmid_read_s smid sbmid en en_b VDD 0 rdbuf
+Xmid_read_p0 pmid0 phmid0 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p1 pmid1 phmid1 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p2 pmid2 phmid2 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p3 pmid3 phmid3 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p4 pmid4 phmid4 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p5 pmid5 phmid5 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p6 pmid6 phmid6 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p7 pmid7 phmid7 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p8 pmid8 phmid8 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p9 pmid9 phmid9 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p10 pmid10 phmid10 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p11 pmid11 phmid11 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p12 pmid12 phmid12 en en_b en VDD VDD 0 rdbuf
+Xmid_read_p13 pmid13 phmid13 en en_b 0 en_b VDD 0 rdbuf
+Xmid_read_p14 pmid14 phmid14 en en_b en VDD VDD 0 rdbuf
+Xmid_read_s smid sbmid en en_b en VDD VDD 0 rdbuf
 Xmid_load_s mid_nc_sb sbmid VDD 0 sg13g2_inv_1
 Xmid_count smid qmid0 qmid1 qmid2 qmid3 qmid4 qmid5 qmid6 qmid7 VDD 0 cnt8
 
 * Ring started from a state with three edges
 Xthree_osc en en_b ring_rst pthree0 pthree1 pthree2 pthree3 pthree4 pthree5 pthree6 pthree7 pthree8 pthree9 pthree10 pthree11 pthree12 pthree13 pthree14 sthree VDD 0 osc
-Xthree_read_p0 pthree0 phthree0 en en_b VDD 0 rdbuf
-Xthree_read_p1 pthree1 phthree1 en en_b VDD 0 rdbuf
-Xthree_read_p2 pthree2 phthree2 en en_b VDD 0 rdbuf
-Xthree_read_p3 pthree3 phthree3 en en_b VDD 0 rdbuf
-Xthree_read_p4 pthree4 phthree4 en en_b VDD 0 rdbuf
-Xthree_read_p5 pthree5 phthree5 en en_b VDD 0 rdbuf
-Xthree_read_p6 pthree6 phthree6 en en_b VDD 0 rdbuf
-Xthree_read_p7 pthree7 phthree7 en en_b VDD 0 rdbuf
-Xthree_read_p8 pthree8 phthree8 en en_b VDD 0 rdbuf
-Xthree_read_p9 pthree9 phthree9 en en_b VDD 0 rdbuf
-Xthree_read_p10 pthree10 phthree10 en en_b VDD 0 rdbuf
-Xthree_read_p11 pthree11 phthree11 en en_b VDD 0 rdbuf
-Xthree_read_p12 pthree12 phthree12 en en_b VDD 0 rdbuf
-Xthree_read_p13 pthree13 phthree13 en en_b VDD 0 rdbuf
-Xthree_read_p14 pthree14 phthree14 en en_b VDD 0 rdbuf
-Xthree_read_s sthree sbthree en en_b VDD 0 rdbuf
+Xthree_read_p0 pthree0 phthree0 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p1 pthree1 phthree1 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p2 pthree2 phthree2 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p3 pthree3 phthree3 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p4 pthree4 phthree4 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p5 pthree5 phthree5 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p6 pthree6 phthree6 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p7 pthree7 phthree7 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p8 pthree8 phthree8 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p9 pthree9 phthree9 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p10 pthree10 phthree10 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p11 pthree11 phthree11 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p12 pthree12 phthree12 en en_b en VDD VDD 0 rdbuf
+Xthree_read_p13 pthree13 phthree13 en en_b 0 en_b VDD 0 rdbuf
+Xthree_read_p14 pthree14 phthree14 en en_b en VDD VDD 0 rdbuf
+Xthree_read_s sthree sbthree en en_b en VDD VDD 0 rdbuf
 Xthree_load_s three_nc_sb sbthree VDD 0 sg13g2_inv_1
 Xthree_count sthree qthree0 qthree1 qthree2 qthree3 qthree4 qthree5 qthree6 qthree7 VDD 0 cnt8
 .ic v(pmid0)={vdd/2} v(pmid1)={vdd/2} v(pmid2)={vdd/2} v(pmid3)={vdd/2} v(pmid4)={vdd/2} v(pmid5)={vdd/2} v(pmid6)={vdd/2} v(pmid7)={vdd/2} v(pmid8)={vdd/2} v(pmid9)={vdd/2} v(pmid10)={vdd/2} v(pmid11)={vdd/2} v(pmid12)={vdd/2} v(pmid13)={vdd/2} v(pmid14)={vdd/2}

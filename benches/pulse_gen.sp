@@ -1,4 +1,4 @@
-* Gate pulse generator settle flag, toggle and enable skew
+* Gate pulse generator settle flag, toggle, enable skew and window offset
 
 * Switch sizes of one ring stage
 .param w_footer=4.2u w_header=7.5u
@@ -13,10 +13,15 @@ Vpg VPG 0 {vdd}
 * Drive inputs
 Vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
 Vref ref_src 0 pulse(0 {vdd} 0.5n 40p 40p 9.96n 20n)
-Vstart start_src 0 pwl(0 0 3n 0 3.04n {vdd} 4n {vdd} 4.04n 0
-+ 23n 0 23.04n {vdd} 24n {vdd} 24.04n 0 43n 0 43.04n {vdd} 44n {vdd} 44.04n 0)
+* Windows of 2, 1, 5, 0.2, 0.5 and 20 ns, each start 0.7 ns wide, so that no start falls near a stop
+Vstart start_src 0 pwl(0 0 3n 0 3.04n {vdd} 3.7n {vdd} 3.74n 0
++ 23n 0 23.04n {vdd} 23.7n {vdd} 23.74n 0 43n 0 43.04n {vdd} 43.7n {vdd} 43.74n 0
++ 63n 0 63.04n {vdd} 63.7n {vdd} 63.74n 0 73n 0 73.04n {vdd} 73.7n {vdd} 73.74n 0
++ 83n 0 83.04n {vdd} 83.7n {vdd} 83.74n 0)
 Vstop stop_src 0 pwl(0 0 5n 0 5.04n {vdd} 6n {vdd} 6.04n 0
-+ 24n 0 24.04n {vdd} 25n {vdd} 25.04n 0 48n 0 48.04n {vdd} 49n {vdd} 49.04n 0)
++ 24n 0 24.04n {vdd} 25n {vdd} 25.04n 0 48n 0 48.04n {vdd} 49n {vdd} 49.04n 0
++ 63.2n 0 63.24n {vdd} 64.2n {vdd} 64.24n 0 73.5n 0 73.54n {vdd} 74.5n {vdd} 74.54n 0
++ 103n 0 103.04n {vdd} 104n {vdd} 104.04n 0)
 Vcal_start cal_start_src 0 pwl(0 0 1n 0)
 Vcal_stop cal_stop_src 0 pwl(0 0 1n 0)
 Vcal_sel cal_sel_src 0 pwl(0 0 1n 0)
@@ -45,8 +50,8 @@ Xl2 tog_load tog VDD 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save en en_b done tog i(Vpg)
-tran 1p 62n 0 5p
+save start stop en en_b done tog i(Vpg)
+tran 1p 109n 0 5p
 
 * Measure settle flag after each window
 meas tran en_fall1 when v(en)=$&half fall=1 > /dev/null
@@ -102,5 +107,30 @@ echo "skew_ps = $&skew_close_max"
 meas tran charge integ i(Vpg) from=2n to=62n > /dev/null
 let supply_ua = -charge / 60e-9 * 1e6
 echo "Supply current of pulse_gen with en drive at 50 MHz windows: $&supply_ua uA"
+
+* Measure each window at the switch gates against its input interval
+foreach k 1 2 3 4 5 6
+  meas tran window_start$k when v(start)=$&half rise=$k > /dev/null
+  meas tran window_stop$k when v(stop)=$&half rise=$k > /dev/null
+  meas tran window_open$k when v(en)=$&half rise=$k > /dev/null
+  meas tran window_close$k when v(en)=$&half fall=$k > /dev/null
+  let interval$k = (window_stop$k - window_start$k) * 1e9
+  let offset$k = ((window_close$k - window_open$k) - (window_stop$k - window_start$k)) * 1e12
+  let this_interval = interval$k
+  let this_offset = offset$k
+  echo "Window of $&this_interval ns is longer by $&this_offset ps"
+end
+
+* Report the offset spread from 0.5 to 20 ns and the 0.2 ns window against them
+let long_windows = vector(5)
+let long_windows[0] = offset1
+let long_windows[1] = offset2
+let long_windows[2] = offset3
+let long_windows[3] = offset5
+let long_windows[4] = offset6
+let window_spread = vecmax(long_windows) - vecmin(long_windows)
+let short_window_error = abs(offset4 - mean(long_windows))
+echo "window_spread_ps = $&window_spread"
+echo "short_window_error_ps = $&short_window_error"
 .endc
 .end

@@ -12,24 +12,32 @@ Vhold_supply VHOLD 0 {vdd}
 Vedge edge_src 0 pulse(0 {vdd} 1n 40p 40p 4n 10n 1)
 Xedge_driver edge_drv edge_src VDD 0 sg13g2_buf_2
 Vprobe edge_drv edge_in 0
-Xedge edge_in edge_out 0 VSTEP VSTEP 0 rdbuf
+Xedge edge_in edge_out 0 VSTEP 0 VSTEP VSTEP 0 rdbuf
 Xedge_load edge_load edge_out VDD 0 sg13g2_inv_1
 
 * burst of 20 periods at the ring rate, ending high, into a buffer that always follows
 Vburst burst_src burst_tail pulse(0 {vdd} 11n 30p 30p {0.5/rate-30p} {1/rate} 20)
 Vburst_tail burst_tail 0 pwl(0 0 {11n+20/rate} 0 {11n+20/rate+30p} {vdd})
 Xburst_driver burst_in burst_src VDD 0 sg13g2_buf_2
-Xburst burst_in burst_out 0 VBURST VBURST 0 rdbuf
+Xburst burst_in burst_out 0 VBURST 0 VBURST VBURST 0 rdbuf
 Xburst_load burst_load burst_out VDD 0 sg13g2_inv_1
 
-* the same burst into a held buffer, released 1 ns after the burst ends
+* the same burst ending low into a held buffer, released 1 ns after the burst ends
 * hold comes from en in the core, so it rises before the ring starts and falls as it freezes
+* The held buffer reads its cleared state, high, and must fall after release, the slower direction.
+Vburst_low burst_low_src 0 pulse(0 {vdd} 11n 30p 30p {0.5/rate-30p} {1/rate} 20)
+Xheld_input_driver held_in burst_low_src VDD 0 sg13g2_buf_2
 Vhold hold_src 0 pwl(0 0 10.5n 0 10.54n {vdd} {12n+20/rate} {vdd} {12n+20/rate+40p} 0)
 Vhold_b hold_b_src 0 pwl(0 {vdd} 10.5n {vdd} 10.54n 0 {12n+20/rate} 0 {12n+20/rate+40p} {vdd})
 Xhold_driver hold hold_src VDD 0 sg13g2_buf_2
 Xhold_b_driver hold_b hold_b_src VDD 0 sg13g2_buf_2
-Xheld burst_in held_out hold hold_b VHOLD 0 rdbuf
+Xheld held_in held_out hold hold_b hold VHOLD VHOLD 0 rdbuf
 Xheld_load held_load held_out VDD 0 sg13g2_inv_1
+
+* the burst ending high into a held buffer set the other way, which reads low and must rise after release
+Vhigh_supply VHIGH 0 {vdd}
+Xset_high burst_in set_high_out hold hold_b 0 hold_b VHIGH 0 rdbuf
+Xset_high_load set_high_load set_high_out VDD 0 sg13g2_inv_1
 
 * frozen levels in steps of vdd/120, up and down, each held 2 ns
 * a held ring node is a floating capacitance, so each level comes through 50 kOhm
@@ -136,12 +144,12 @@ Vlevel level 0 pwl(0 0 7n {0*step} 7.02n {1*step} 9n {1*step} 9.02n {2*step}
 + 485n {1*step} 485.02n {0*step})
 Rlevel level level_in 50k
 Clevel level_in 0 8f $ held ring node, estimated
-Xlevel level_in level_out 0 VLEVEL VLEVEL 0 rdbuf
+Xlevel level_in level_out 0 VLEVEL 0 VLEVEL VLEVEL 0 rdbuf
 Xlevel_load level_load level_out VDD 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save edge_in edge_out burst_in burst_out level_in level_out held_out hold VDD vprobe#branch vburst_supply#branch vlevel_supply#branch vhold_supply#branch
+save edge_in edge_out burst_in burst_out level_in level_out held_out set_high_out hold VDD vprobe#branch vburst_supply#branch vlevel_supply#branch vhold_supply#branch
 tran 10p 487n 0 10p
 let vsupply = v(VDD)[1]
 let half = vsupply/2
@@ -163,12 +171,16 @@ let toggle_ua = burst_current*1e6
 * measure the held buffer's current during the burst, its output swing and its release delay
 let held_supply = -i(Vhold_supply)
 meas tran held_current avg held_supply from=12n to=19n
-meas tran held_max max v(held_out) from=11n to=20.5n
+meas tran held_min min v(held_out) from=11.5n to=20.5n
 meas tran hold_fall when v(hold)=$&half fall=1
-meas tran held_rise when v(held_out)=$&half rise=1
+meas tran held_fall when v(held_out)=$&half fall=1
 let held_ua = held_current*1e6
-let held_swing_v = held_max
-let release_ps = (held_rise-hold_fall)*1e12
+let held_swing_v = vsupply - held_min
+let release_ps = (held_fall-hold_fall)*1e12
+meas tran set_high_max max v(set_high_out) from=11.5n to=20.5n
+meas tran set_high_rise when v(set_high_out)=$&half rise=1
+let set_high_swing_v = set_high_max
+let release_high_ps = (set_high_rise-hold_fall)*1e12
 
 * sample each frozen level at the end of its hold
 set vsupply = $&vsupply
@@ -227,6 +239,8 @@ echo "toggle_ua = $&tran1.toggle_ua"
 echo "held_ua = $&tran1.held_ua"
 echo "held_swing_v = $&tran1.held_swing_v"
 echo "release_ps = $&tran1.release_ps"
+echo "set_high_swing_v = $&tran1.set_high_swing_v"
+echo "release_high_ps = $&tran1.release_high_ps"
 echo "worst_mid_v = $&worst_mid_v"
 echo "threshold_rise_v = $&threshold_rise_v"
 echo "threshold_fall_v = $&threshold_fall_v"

@@ -17,37 +17,37 @@ Xdrive_en_b en_b en_b_src vdd 0 sg13g2_buf_2
 Xosc en en_b ring_rst p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 s vdd_osc 0 osc
 
 * Read every node and the trigger output
-Xread_p0 p0 read_p0 en en_b vdd 0 rdbuf
+Xread_p0 p0 read_p0 en en_b en vdd vdd 0 rdbuf
 Xload_p0 load_p0 read_p0 vdd 0 sg13g2_inv_1
-Xread_p1 p1 read_p1 en en_b vdd 0 rdbuf
+Xread_p1 p1 read_p1 en en_b 0 en_b vdd 0 rdbuf
 Xload_p1 load_p1 read_p1 vdd 0 sg13g2_inv_1
-Xread_p2 p2 read_p2 en en_b vdd 0 rdbuf
+Xread_p2 p2 read_p2 en en_b en vdd vdd 0 rdbuf
 Xload_p2 load_p2 read_p2 vdd 0 sg13g2_inv_1
-Xread_p3 p3 read_p3 en en_b vdd 0 rdbuf
+Xread_p3 p3 read_p3 en en_b 0 en_b vdd 0 rdbuf
 Xload_p3 load_p3 read_p3 vdd 0 sg13g2_inv_1
-Xread_p4 p4 read_p4 en en_b vdd 0 rdbuf
+Xread_p4 p4 read_p4 en en_b en vdd vdd 0 rdbuf
 Xload_p4 load_p4 read_p4 vdd 0 sg13g2_inv_1
-Xread_p5 p5 read_p5 en en_b vdd 0 rdbuf
+Xread_p5 p5 read_p5 en en_b 0 en_b vdd 0 rdbuf
 Xload_p5 load_p5 read_p5 vdd 0 sg13g2_inv_1
-Xread_p6 p6 read_p6 en en_b vdd 0 rdbuf
+Xread_p6 p6 read_p6 en en_b en vdd vdd 0 rdbuf
 Xload_p6 load_p6 read_p6 vdd 0 sg13g2_inv_1
-Xread_p7 p7 read_p7 en en_b vdd 0 rdbuf
+Xread_p7 p7 read_p7 en en_b 0 en_b vdd 0 rdbuf
 Xload_p7 load_p7 read_p7 vdd 0 sg13g2_inv_1
-Xread_p8 p8 read_p8 en en_b vdd 0 rdbuf
+Xread_p8 p8 read_p8 en en_b en vdd vdd 0 rdbuf
 Xload_p8 load_p8 read_p8 vdd 0 sg13g2_inv_1
-Xread_p9 p9 read_p9 en en_b vdd 0 rdbuf
+Xread_p9 p9 read_p9 en en_b 0 en_b vdd 0 rdbuf
 Xload_p9 load_p9 read_p9 vdd 0 sg13g2_inv_1
-Xread_p10 p10 read_p10 en en_b vdd 0 rdbuf
+Xread_p10 p10 read_p10 en en_b en vdd vdd 0 rdbuf
 Xload_p10 load_p10 read_p10 vdd 0 sg13g2_inv_1
-Xread_p11 p11 read_p11 en en_b vdd 0 rdbuf
+Xread_p11 p11 read_p11 en en_b 0 en_b vdd 0 rdbuf
 Xload_p11 load_p11 read_p11 vdd 0 sg13g2_inv_1
-Xread_p12 p12 read_p12 en en_b vdd 0 rdbuf
+Xread_p12 p12 read_p12 en en_b en vdd vdd 0 rdbuf
 Xload_p12 load_p12 read_p12 vdd 0 sg13g2_inv_1
-Xread_p13 p13 read_p13 en en_b vdd 0 rdbuf
+Xread_p13 p13 read_p13 en en_b 0 en_b vdd 0 rdbuf
 Xload_p13 load_p13 read_p13 vdd 0 sg13g2_inv_1
-Xread_p14 p14 read_p14 en en_b vdd 0 rdbuf
+Xread_p14 p14 read_p14 en en_b en vdd vdd 0 rdbuf
 Xload_p14 load_p14 read_p14 vdd 0 sg13g2_inv_1
-Xread_s s read_s en en_b vdd 0 rdbuf
+Xread_s s read_s en en_b en vdd vdd 0 rdbuf
 Xload_s load_s read_s vdd 0 sg13g2_inv_1
 
 * Load s with the counter
@@ -57,7 +57,9 @@ Xcount s q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cnt8
 set num_threads=1
 save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) i(vosc)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-tran 1p 16n 0 5p uic
+* Take 2 ps steps at reltol 1e-3, which hold the period within 0.1% of a 1 ps run at reltol 1e-4 at tt and ff, where 5 ps steps were 0.4% and 0.7% long.
+option reltol=1e-3
+tran 1p 16n 0 2p uic
 let vh = vdd_c / 2
 
 * Skip ten periods after the start

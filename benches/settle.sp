@@ -16,7 +16,7 @@ Xlow_buffer low low_source VDD 0 sg13g2_buf_2
 * gate pulse driving the ring
 Xpulse start stop low low low low ring_rst en en_b done tog VDD 0 pulse_gen
 Xosc en en_b ring_rst p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 s VDD 0 osc
-Xread_s s sb en en_b VDD 0 rdbuf
+Xread_s s sb en en_b en VDD VDD 0 rdbuf
 Xload_sb nc_sb sb VDD 0 sg13g2_inv_1
 Xload_done nc_done done VDD 0 sg13g2_inv_1
 Xload_tog nc_tog tog VDD 0 sg13g2_inv_1
@@ -25,7 +25,7 @@ Xload_tog nc_tog tog VDD 0 sg13g2_inv_1
 Vclock clock_source 0 pwl(0 0 3n 0 3.03n {vdd})
 Xclock_buffer clock clock_source VDD 0 sg13g2_buf_4
 Xcount clock q0 q1 q2 q3 q4 q5 q6 q7 VDD 0 cnt8
-Xread_q7 q7 cnt7 en en_b VDD 0 rdbuf
+Xread_q7 q7 cnt7 en en_b en VDD VDD 0 rdbuf
 Xload_q7 nc_q7 cnt7 VDD 0 sg13g2_inv_1
 .ic v(q0)={vdd} v(xcount.qn0)=0 v(xcount.x0.n1)={vdd} v(xcount.x0.n2)={vdd}
 .ic v(q1)={vdd} v(xcount.qn1)=0 v(xcount.x1.n1)={vdd} v(xcount.x1.n2)={vdd}

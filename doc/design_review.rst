@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan. They worked concrete cases by hand and from the kit's tables and models. A second review of the plan followed, with three more cases. Every finding below was fixed in the plan or in the design, or is still open and stands in ``signoff/pending``. No limit of the specification was eased.
+The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan. They worked concrete cases by hand and from the kit's tables and models. A second review of the plan followed, with three more cases, and a third review read the first transistor-level landing and ran its core outside CI (findings L1 to L11). Every finding below was fixed in the plan or in the design, or is still open and stands in ``signoff/pending``. No limit of the specification was eased.
 
 The first table holds the findings of the first review. The column "Covered by" names the bench, row or run that shows the fix, and says plainly where that test is not built yet.
 
@@ -23,7 +23,7 @@ The first table holds the findings of the first review. The column "Covered by" 
      - pulse_gen had no clear, so a gate left open at power-up or by a reset inside a window ran through the reference reading.
      - high
      - ``ring_rst`` is asserted asynchronously with ``rst_n``. It clears the edge gate and sets the ring.
-     - ``clear`` bench (own row ``clear_closes_gate``). The logic bench case with a reset inside a window is not built yet.
+     - ``clear`` bench (own row ``clear_closes_gate``). The behavioural logic testbench resets inside a window.
    * - R3
      - The calibration schedule was miscounted and put ``cal_done`` at 400 to 440 ns.
      - high
@@ -37,13 +37,13 @@ The first table holds the findings of the first review. The column "Covered by" 
    * - R5
      - Mismatch can put the p0 buffer threshold outside the Schmitt thresholds, and the old count correction then errs by 30 raw steps.
      - high
-     - The count is corrected from the decoded phase and ``sb`` together, within eight steps of the rise of p0.
-     - The boundary bench is not built yet and stands in ``signoff/pending``.
+     - The count is corrected from the decoded phase and ``sb`` together, within 7 steps each side of the freeze phase ``LAG`` at which the settled count changes (see L2).
+     - ``boundary`` bench at tt, ss and ff and with 8 mismatch samples at tt, which freezes the ring at every raw step of a period through the input path and restarts it from each frozen state.
    * - R6
      - A floating TSPC node leaks away at ff and 85 C while an upper bit's clock rests.
      - medium
      - Weak keepers on every floating TSPC node.
-     - The keeper on ``qn``, which floats while a stage's clock rests low, is built. The keepers on ``n1`` and ``n2`` and the retention bench are not built yet and stand in ``signoff/pending``.
+     - ``counter_retention`` bench at ff and 85 C (own rows ``counter_retention`` and ``counter_retention_level``) and ``counter_rest`` bench at every corner.
    * - R7
      - Model agreement compared two calibrations on unrelated ring phases and would be flaky.
      - high
@@ -84,10 +84,78 @@ The second table holds the cases of the second review.
    * - S2
      - An idle ring loses its single edge by leakage within microseconds at ff and 85 C, and can restart in a harmonic mode.
      - high
-     - Park the ring in its reset state after a few idle periods through a control that ``en`` overrides.
-     - Still open and listed in ``signoff/pending``.
+     - Park the ring with a one-period ``ring_rst`` pulse after four idle periods (see L5 and L8).
+     - ``idle_ring`` bench at tt, ss and ff, and the logic testbench's idle cases.
    * - S3
      - The logic could not tell a short conversion from an idle period, and leakage drift gave false codes.
      - high
      - pulse_gen toggles ``tog`` each time ``en`` falls. The logic asserts ``valid`` only when ``tog`` has changed, and otherwise only renews its reference reading.
      - ``pulse_gen`` bench (``tog`` toggles once per window) and the ``convert`` bench.
+
+The third table holds the findings of the review of the first transistor-level landing.
+
+.. list-table:: Review of the first landing
+   :header-rows: 1
+   :widths: 4 30 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss the idle counter counted by itself. Stage 2's dynamic node rested at mid-rail from the 0 V start, and the next stage oscillated on that level.
+     - high
+     - A gated keeper on every node that floats in either clock state (``n1``, ``n2`` and ``qn`` of each stage).
+     - ``counter_rest`` bench at tt, ss and ff from a 0 V start and from a supply ramp (own rows ``counter_rest`` and ``counter_rest_level``).
+   * - L2
+     - The count changed 21 raw steps after p0 rose in a free-running ring, outside the correction window, so a band of freeze phases read one period off.
+     - high
+     - The logic rotates the decoded phase by the constant ``LAG``, the freeze phase at which the settled count changes, and corrects the count within 7 steps each side of it.
+     - ``boundary`` bench at tt, ss and ff and with 8 mismatch samples at tt (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage`` with their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``.
+   * - L3
+     - The first cut drew 144.4 uA at tt against 100 uA.
+     - high
+     - Ring buffers held while the ring runs, smaller switches and enable drivers, a lighter ring. Three attempts are recorded in the design notes.
+     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``).
+   * - L4
+     - The matched launch flip-flops and muxes were copies, device for device.
+     - medium
+     - One subcircuit each (``spice/launch_flop.sp`` and ``spice/edge_mux.sp``), instanced twice.
+     - ``paths`` bench with 8 mismatch samples (own row ``paths_mismatch``).
+   * - L5
+     - An idle ring decayed at ff and 85 C and could restart in a harmonic mode.
+     - medium
+     - After four idle reference periods the logic pulses ``ring_rst`` for one period, and the next settled reading becomes the reference.
+     - ``idle_ring`` bench at tt, ss and ff from a three-edge state, from mid-rail nodes and with s high (own rows ``idle_ring_mode``, ``idle_ring_schmitt_set`` and ``idle_ring_s_high``). Logic testbench cases of a long idle gap and of a start during the pulse.
+   * - L6
+     - The convert run took 31 minutes at tt with a 5 ps maximum step held through the frozen ring.
+     - medium
+     - The ring bench measured the period error against the step settings. Ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run, and the convert and boundary benches force them only while ``done`` is low.
+     - Step study in the design notes. ``.ci/run`` prints its elapsed time and the README lists each bench's CPU time.
+   * - L7
+     - ``ring_rst`` left the Schmitt trigger's output high, so the first rise of p0 after a reset gave no count.
+     - high
+     - ``ring_rst`` forces the Schmitt trigger low.
+     - ``schmitt`` bench (own rows ``schmitt_reset`` and ``schmitt_rise_after_reset``) and ``idle_ring`` bench started with s high.
+   * - L8
+     - A park level held high would set the ring again after every later window.
+     - high
+     - The park is a one-period ``ring_rst`` pulse.
+     - Logic testbench cases of a window during the park pulse and a start within 1 ns of it.
+   * - L9
+     - A counter node set to a rail but without a keeper leaked back to mid-rail within microseconds at ff and 85 C.
+     - medium
+     - The keepers of L1. A reset sets a start value only.
+     - ``counter_retention`` bench at ff and 85 C, 10 us at each clock level (own rows ``counter_retention`` and ``counter_retention_level``).
+   * - L10
+     - At a given load the ring's current times its stage delay is constant, so cutting the ring's current costs stage delay at ss.
+     - medium
+     - Budget of 13 fC a raw step with extracted wires, and cuts to the other consumers first.
+     - ``current`` bench with each block's current, and the ``ring`` bench at ss. The extracted wires are not in the ``current`` bench yet.
+   * - L11
+     - A ``cal_req`` waited for a sampling edge with ``done`` high, which a stream of straddling windows never gives.
+     - high
+     - The request is taken at a settled edge or forced at the next edge, where the logic closes the gate with ``ring_rst`` and drops input windows until ``cal_done``.
+     - Logic testbench case of ``cal_req`` during straddling windows (calibration 73 ns after the request). The whole-circuit run with a request among such windows is not built yet.
+

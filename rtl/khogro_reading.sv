@@ -16,14 +16,36 @@ module khogro_reading #(
     logic [4:0] rotated;
     logic [7:0] periods;
 
-    // Count the ring position, 0 just after p0 rises
+    // Frozen ring state of one phase, as a thermometer
+    function automatic logic [14:0] ideal_state(input logic [4:0] position);
+        if (position < 5'd15) return 15'((32'd1 << (position + 5'd1)) - 32'd1);
+        return 15'(((32'd1 << (5'd29 - position)) - 32'd1) << (position - 5'd14));
+    endfunction
+
+    // Count differing nodes
+    function automatic logic [4:0] distance(input logic [14:0] a, input logic [14:0] b);
+        logic [4:0] total;
+        total = '0;
+        for (int i = 0; i < 15; i++) total = total + 5'(a[i] ^ b[i]);
+        return total;
+    endfunction
+
+    // Decode the ring position, 0 just after p0 rises
+    // The count of ones places the edge, and the half period is the one whose frozen state lies nearer
+    // to the reading. Nodes frozen mid-edge leave bubbles, and p0 alone misplaced a bubble at the wrap.
     always_comb begin
         logic [14:0] thermometer;
         logic [4:0]  ones;
+        logic [4:0]  rising;
+        logic [4:0]  falling;
         thermometer = ph ^ 15'b010_1010_1010_1010;
         ones = '0;
         for (int i = 0; i < 15; i++) ones = ones + 5'(thermometer[i]);
-        phase = thermometer[0] ? ones - 5'd1 : 5'd29 - ones;
+        rising = (ones == 5'd0) ? 5'd0 : ones - 5'd1;
+        falling = (ones == 5'd15) ? 5'd14 : 5'd29 - ones;
+        if (ones == 5'd0) phase = 5'd29;
+        else if (distance(thermometer, ideal_state(rising)) <= distance(thermometer, ideal_state(falling))) phase = rising;
+        else phase = falling;
     end
 
     // Rotate the phase so that it wraps where the settled count changes

@@ -66,23 +66,4 @@ XMBN1 trigger_b trigger VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMBP1 trigger_b trigger VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMBN2 s trigger_b VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ drives the counter clock and one readout buffer
 XMBP2 s trigger_b VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-
-* Add estimated wire loads
-* estimated wire load, to be replaced by the extracted layout
-Cwire_p0 p0 VSS 2f
-Cwire_p1 p1 VSS 2f
-Cwire_p2 p2 VSS 2f
-Cwire_p3 p3 VSS 2f
-Cwire_p4 p4 VSS 2f
-Cwire_p5 p5 VSS 2f
-Cwire_p6 p6 VSS 2f
-Cwire_p7 p7 VSS 2f
-Cwire_p8 p8 VSS 2f
-Cwire_p9 p9 VSS 2f
-Cwire_p10 p10 VSS 2f
-Cwire_p11 p11 VSS 2f
-Cwire_p12 p12 VSS 2f
-Cwire_p13 p13 VSS 2f
-Cwire_p14 p14 VSS 2f
-Cwire_s s VSS 2f
 .ends

@@ -18,9 +18,9 @@ XMS4 sel sel_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ small, static during a conv
 * Gate launch clock
 * The launch clock runs only while cal_sel is high, so its large matched devices cost no
 * current during input conversions.
-XMK1 launch_gate_b ref_clk launch_gate_n VSS sg13_lv_nmos w=2u l=0.13u $ shared, fast edge
-XMK2 launch_gate_n sel VSS VSS sg13_lv_nmos w=2u l=0.13u $ shared, fast edge
-XMK3 launch_gate_b ref_clk VDD VDD sg13_lv_pmos w=4u l=0.13u $ shared, fast launch edge
+XMK1 launch_gate_b ref_clk launch_gate_n VSS sg13_lv_nmos w=4u l=0.13u $ shared, fast edge
+XMK2 launch_gate_n sel VSS VSS sg13_lv_nmos w=4u l=0.13u $ shared, fast edge
+XMK3 launch_gate_b ref_clk VDD VDD sg13_lv_pmos w=8u l=0.13u $ shared, drives both flip-flops' 4u clock inverters
 XMK4 launch_gate_b sel VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static
 
 * Launch start and stop on the ref_clk falling edge
@@ -58,13 +58,25 @@ XMGA23 open_s1 open open_sn VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
 XMGA24 open_sn open_clock_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
 XMGA25 open_s1 rearm_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ fast rearm
 
-* Set closed on the selected stop while open
+* Arm the stop once a start is seen
+* The stop flip-flop samples the selected start's level as well as open, because open comes several gates after
+* the start edge and a stop 0.3 ns behind its start then found the gate not yet open at tt.
+XMGC1 armed_b start_sel armed_p VDD sg13_lv_pmos w=0.6u l=0.13u $ series pull-up, returns low at rearm only
+XMGC2 armed_p open VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ series pull-up, returns low at rearm only
+XMGC3 armed_b start_sel VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ arms on the start edge
+XMGC4 armed_b open VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the arm through a long window
+XMGC5 armed armed_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ stop flip-flop input
+XMGC6 armed armed_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ stop flip-flop input
+XMGC7 VSS stop_sel VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ dummy, matches the arming load on start_sel
+XMGC8 VDD stop_sel VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ dummy, matches the arming load on start_sel
+
+* Set closed on the selected stop once armed
 XMGB1 close_clock_b stop_sel VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ local clock, edge clears en
 XMGB2 close_clock_b stop_sel VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ local clock, edge clears en
 XMGB3 close_clock close_clock_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ local clock, edge clears en
 XMGB4 close_clock close_clock_b VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ local clock, edge clears en
-XMGB5 open close_clock_b close_m1 VSS sg13_lv_nmos w=0.3u l=0.13u $ master input, not timed
-XMGB6 open close_clock close_m1 VDD sg13_lv_pmos w=0.3u l=0.13u $ master input, not timed
+XMGB5 armed close_clock_b close_m1 VSS sg13_lv_nmos w=0.3u l=0.13u $ master input, not timed
+XMGB6 armed close_clock close_m1 VDD sg13_lv_pmos w=0.3u l=0.13u $ master input, not timed
 XMGB7 close_m2 close_m1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ master state only
 XMGB8 close_m2 rearm_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ master state only
 XMGB9 close_m2 close_m1 close_ma VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the clear edge

@@ -40,6 +40,10 @@ Each note records a failure met while the converter was designed, its cause and 
 
 **Five codes at ff were one ring period high (review finding L2).** In a free-running first-cut ring with its counter, s rose 229.8 ps after p0 at tt (21.1 raw steps) and 155.7 ps at ff and -20 C (21.0 raw steps), from the waveforms of p0 and s in exploration runs of the first-cut osc. The count correction added or removed a period only within 8 steps of p0's rise, so a reading frozen between that window and the point where the frozen trigger flips carried a count one period off. The logic now rotates the decoded phase by the constant LAG, the freeze phase at which the settled count changes, and corrects the count from sb only within 7 steps each side of it (rtl/khogro_reading.sv). The boundary bench at tt found that phase at 2 raw steps, not near the free-running 15, because the tap inverter and the latch decide within about two steps of p0's rise and only the buffers and the counter run on. With LAG at its first estimate of 10 the bench read 5 of 35 readings a period off, and with LAG at 2 it read none.
 
+**Held readout buffers read a frozen node between their thresholds as its state from before the window.** A held buffer kept its input stage's node x from before the window, and its Schmitt action then read a ring node frozen between the thresholds (0.50 V and 0.66 V at tt) as that old state. The boundary bench showed it as readings that moved back and forth with the freeze phase, and visited only 18 of 30 phases at tt. In a run of two held buffers at tt whose input moved from 1.2 V and from 0 V to 0.58 V during the hold, the buffer read 1.2 V and 0 V after release. x is now set while the buffer is held, so every reading resolves from the same state, and both buffers of that run read 1.2 V.
+
+**Buffers cleared alike left every odd phase unread.** With every ring buffer cleared to read high, a node frozen mid-edge read high below mid-rail on a rising edge and above it on a falling one. Alternate nodes move in opposite directions, so the code boundaries fell alternately early and late. In the boundary bench at tt the readings skipped 6 of the 30 phases and read up to 4 raw steps off around p0 with the counting decode, and with a nearest-state decode they came out on even phases only (boundary bench, tt, with the readings of that run merged again). Odd ring buffers are now set to read low and even ones to read high, so a node frozen mid-edge reads on the same side of its edge on every node. With that, the readings of the boundary bench at tt still held bubbles where the feed-forward inputs had moved a node ahead of the one before it, and a count of the ones placed those correctly, while a nearest-state decode rounded them to even phases. The logic now counts the ones and takes the half period whose frozen state lies nearer to the reading, in place of the half that p0 alone gave. Merged again with this decode, the readings of the tt, ss and ff boundary runs on the schematic came within 2, 3 and 1 raw steps of their trend. The buffer resolves 231 ps after release at tt, 447 ps at ss and 136 ps at ff from the low-reading set state, and 201, 421 and 119 ps from the other (rdbuf bench, `release_ps` and `release_high_ps`), inside the 1.5 ns of the settle flag.
+
 **The supply current was 144 uA at tt against 100 uA.** The current bench gives each block its own supply. The frozen ring leaves four to six nodes between 0.2 V and 1.0 V, and each draws about 1 uA through its readout buffer's starved input stage, so the buffer current varies by about 1.5 uA with the freeze phases of the run. Switches shared by several stages were not tried further, because a stage whose inputs disagree at a freeze would drain a shared rail and pull down every high node on it.
 
 | Attempt | Change | idd_ua (pulse_gen, osc, cnt8, rdbuf) | Worst stage delay at ss |
@@ -71,19 +75,89 @@ Each figure comes from `signoff sim signoff/khogro.toml current --corner tt` and
 
 **The first planted calibration fault went unseen.** A calibration window made by a symmetric gate has about the same delay asymmetry as the input path's edge gate, so the paths bench saw under 1 ps of mismatch. The planted fault now latches the calibration window in its own set-reset latch, which sets through two gates and clears through one, as such a slip would.
 
+**Windows of 200 ps or less stayed open.** The closing flip-flop took `open` as its data, and `open` comes four gates after the selected start. In the window bench at tt with a 200 ps input, `open` crosses half supply 381 ps after the start, only 53 ps before the closing clock, while the closing master latch needs 73 ps to pass its input (from `armed` to `close_m2`). The stop was therefore taken as one that leads its start, and en stayed high. The closing flip-flop now samples `armed`, which rises on the selected start itself or on `open`, so it is ready 235 ps after the start at tt. A stop that leads its start still opens no window (clear bench, `early_stop_error_ps`).
+
+**The input and calibration paths differed by up to 4.5 ps.** The paths bench at tt with 8 mismatch samples gave -2.72 to +4.62 ps against the limit of ±3 ps. A copy of the bench that times every stage of the unshared parts found no dominant device: the two flip-flops' clock inverters, pass gates and drivers and each of the multiplexers' two gates added about 0.4 to 0.6 ps (one sigma) each to the difference. The multiplexer is now one AND-OR-invert stage with one timed stack for each source, followed by an inverter that both sources share, so its mismatch cancels between the two paths. The launch flip-flops' timed devices are two to three times wider, the shared launch clock gate twice, and each output's pull-down is weak, so that it barely fights the launch edge. The flip-flops switch only during calibration, so they cost no current during conversions. The same bench then gave -0.73 to +2.33 ps. About +0.55 ps of that is systematic and comes from the edge gate itself, whose offset differs by that much between the two modes without mismatch. The pulse_gen bench's supply current went from 42.36 uA to 41.86 uA at tt.
+
+| Attempt | Change | paths_mismatch, tt, 8 samples | pulse_gen bench current, tt |
+|---|---|---|---|
+| Before | two-gate multiplexers, flip-flops of the first cut | -2.72 to +4.62 ps | 42.36 uA |
+| 1 | flip-flops twice as wide, weak return devices in both multiplexer gates | -2.49 to +4.42 ps | not run |
+| 2 | AND-OR-invert multiplexer, flip-flops two to three times as wide | -0.73 to +2.33 ps | 41.86 uA |
+
+**Short windows came out short.** en's window minus the input interval is flat within 5.0 ps from 0.5 to 20 ns at ss (0.71 ps at tt), but at 0.2 ns it is 60.9 ps below that mean at ss and 14.4 ps at tt (pulse_gen bench, rows `window_linearity` and `short_window_linearity`). In the waveforms of a 0.2 ns window at ss, the closing edge reaches `window` 365 ps after the opening edge. By then `window` has only reached 1.006 V of 1.08 V, `closed` rises 15 ps faster than in a long window, pushed by `window` rising under the gate of its pull-down, and en peaks at 1.007 V before it falls. Every stage from `closed` to en loses part of the pulse: 12 ps at `closed`, 21 ps at `window`, 9 ps at `window_b` and 17 ps at en. A window is lost in the same way wherever an edge has not finished before the next arrives, so the fixes tried make the edges faster or the pulse wider.
+
+| Attempt | Change | 0.2 ns error at ss | Offset at ss | pulse_gen bench current, tt |
+|---|---|---|---|---|
+| Before | as above | 60.9 ps | 224 ps | 41.86 uA |
+| 1 | `window` pull-up stack and `closed` pull-up 2 to 2.5 times wider, and the edge gate's master drivers and slave pass gates doubled | 34 ps | 187 ps | 44.61 uA |
+| 2 | only the `window` pull-up stack and `closed` pull-up wider | 89 ps | 143 ps | 43.73 uA |
+| 3 | attempt 1, with the split and the en and en_b drivers 1.5 times wider | 28.9 ps | 173 ps | 49.38 uA |
+
+Attempt 2 closes faster than it opens, so the pulse inside the gate is narrower and loses more. Attempt 1 halves the error but costs 2.7 uA and still misses a quarter LSB. Attempt 3 gains only 5 ps more for 7.5 uA, and its en to en_b skew grew to 11.3 ps at ss, so none was kept. A fix needs en edges that finish within about 150 ps at ss, or a constant widening of about 300 ps, which would run the ring longer in every conversion. Attempt 1 also made a 1 ns window 3 ps short when its start fell at the same moment as its stop rose, because the larger slave pass gate kicked `open_s1`; the bench therefore keeps every start 0.7 ns wide. Figures come from the schematic, in window benches outside CI and in the pulse_gen bench.
+
+## Simulation
+
+**The 5 ps maximum step made the ring 0.4% slow at tt and 0.7% at ff.** Against a 1 ps run at reltol 1e-4, the ring bench's period at 27 C came out as follows. Each run is the ring bench's deck with the step and reltol changed, run by hand.
+
+| Maximum step, reltol | Period at tt | Error | Period at ff | Error | CPU time at ff |
+|---|---|---|---|---|---|
+| 1 ps, 1e-4 | 333.283 ps | | 233.241 ps | | 382 s |
+| 2 ps, 1e-3 | 333.444 ps | +0.05% | 233.473 ps | +0.10% | 228 s |
+| 3 ps, 1e-3 | 333.708 ps | +0.13% | 233.846 ps | +0.26% | 170 s |
+| 5 ps, 1e-4 | 334.515 ps | +0.37% | 234.950 ps | +0.73% | |
+
+A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and a 100 ps maximum step at reltol 1e-3 left to the truncation error control (trtol 0.5 and 1) broke the ring, whose period came out as 678 and 826 ps at tt. The ring bench now takes 2 ps steps at reltol 1e-3. In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator that drives nothing puts an event every 2 ps while `done` is low, which forces the same 2 ps steps while the ring runs and the counter settles, and the step grows to 50 ps while the ring is frozen. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, which only tightens those steps.
+
+**The boundary bench froze the ring at 24 of 30 phases.** Its train advanced 2 raw steps a window instead of 0.9, because the window offset that sets the train came from one reading, which is whole raw steps (10.84 and 11.84 from two windows of the same length, against 11.94 in the train). The bench now takes the mean offset of four windows, each 4 ps longer than the one before.
+
 ## Layout
 
-**Full-length node tracks would have carried 20 to 50 fF a node.** A ring node on its own track across all 17 stage slots, as first planned, is about 150 um of Metal4 in a bundle. Magic's extraction of a test bundle gave 0.13 fF/um for each track at 1.0 um pitch and 0.33 fF/um at 0.5 um, so each node would have carried 20 to 50 fF. The schematic ring of the first stage sizes slowed by about 0.95 ps for each femtofarad added on every node (ring bench on the schematic at ss and 85 C with 0, 6 and 12 fF added: 20.3, 26.0 and 31.6 ps). The drawn core therefore folds the ring into two rows, stages 0 to 7 on top and 14 to 8 below, facing a channel of lanes, so that no node reaches past five slices. Each lane is padded to the same length and each pin drops across the whole channel.
+The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core is 76.0 by 17.9 um (1361 um²). layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
 
-**Lane neighbours made the stage delays differ by a factor of four.** The first fold stacked the lanes in the order of their left ends, so every node ran beside two different ring nodes. Its extracted nodes carried 21.8 to 23.5 fF, of which 15 fF was coupling to other nodes, and the ring on that extraction at ss and 85 C gave stage delays from 12.6 to 51.5 ps (stage sizes of the first schematic). A neighbour that switches against a node at the same moment slows it, and one that switches with it speeds it up. The lanes are now stacked in steps of seven nodes, so that every lane lies between the lanes of nodes that switch about half a period away, and the rest of each lane is filled with grounded metal out to the channel ends. With the same stage, the stage delays then lay between 31.4 and 41.1 ps at that corner, and the extracted nodes of the present core carry 22.9 to 23.3 fF.
+The osc configuration (`signoff run signoff/osc.toml -j 2`) passes on this layout: DRC finds no violation, LVS matches 193 devices and 21 ports against the schematic without wire loads, and LVS refuses the planted layout fault. The extraction carries 5.8 to 7.7 fF on each ring node (240 fF of wiring in all). The ring bench on the extracted ring gives these stage delays, the worst stage and edge and the mean (period over 30), without mismatch.
 
-**Drops 0.575 um apart coupled the nodes through Metal3.** With the top row shifted by half the pin pitch, the drops of the two rows interleaved 0.575 um apart, and the extracted nodes carried 26.9 to 33.6 fF. The bottom row is now mirrored and the top row shifted, so that the two rows' drops fall in separate parts of a slice, 1.15 um apart within each group of four.
+| Corner | -20 C worst / mean (ps) | 27 C worst / mean (ps) | 85 C worst / mean (ps) |
+|---|---|---|---|
+| ss, 1.08 V | 28.9 / 24.6 | 27.9 / 24.7 | 27.5 / 24.6 |
+| tt, 1.2 V | 16.7 / 14.9 | 17.6 / 15.2 | 18.0 / 15.5 |
+| ff, 1.32 V | 11.7 / 10.0 | 12.3 / 10.3 | 12.5 / 10.6 |
+
+The track order and padding were balanced for the worst stage at ss and -20 C, not for equal stages. The 30 rise and fall delays of one run spread by 8.0 to 10.0 ps at ss and 4.3 to 6.3 ps at tt and ff, with a standard deviation of 11.0% of their mean at ss and -20 C, 8.5% at ss and 85 C, 8.8% at tt and 27 C and 9.6% at ff and -20 C. This is far outside the architecture's budget of 2% for the stage delay spread, and it is systematic, not mismatch.
+
+**Full-length node tracks would have carried 20 to 50 fF a node.** A ring node on its own track across all 17 stage slots, as first planned, is about 150 um of Metal4 in a bundle. Magic's extraction of a test bundle gave 0.13 fF/um for each track at 1.0 um pitch and 0.33 fF/um at 0.5 um, so each node would have carried 20 to 50 fF. The schematic ring of the first stage sizes slowed by about 0.95 ps for each femtofarad added on every node (ring bench on the schematic at ss and 85 C with 0, 6 and 12 fF added: 20.3, 26.0 and 31.6 ps). The first drawn core therefore folded the ring into two rows facing a channel of lanes, so that no node reached past five slices.
+
+**Lane neighbours made the stage delays differ by a factor of four.** The first fold stacked the lanes in the order of their left ends, so every node ran beside two different ring nodes. Its extracted nodes carried 21.8 to 23.5 fF, of which 15 fF was coupling to other nodes, and the ring on that extraction at ss and 85 C gave stage delays from 12.6 to 51.5 ps (stage sizes of the first schematic). A neighbour that switches against a node at the same moment slows it, and one that switches with it speeds it up. Stacking the lanes in steps of seven nodes, so that every lane lay between the lanes of nodes that switch about half a period away, brought the stage delays to between 31.4 and 41.1 ps at that corner, with 22.9 to 23.3 fF on each node.
+
+**Drops 0.575 um apart coupled the nodes through Metal3.** With the top row shifted by half the pin pitch, the drops of the two rows interleaved 0.575 um apart, and the extracted nodes carried 26.9 to 33.6 fF. The bottom row was then mirrored, so that the two rows' drops share columns and never run side by side.
 
 **A two-finger device without gate contacts came out broken.** The kit's Magic generator, asked for nf=2 with neither top nor bottom gate contacts, drew two 0.065 um gates at a 0.255 um finger pitch (read back from the generated cell). Every multi-finger device in the script keeps one row of gate contacts. Single-finger inverter devices, which the generator draws correctly without contacts, are joined by poly instead.
 
-**The stage delay is above 30 ps at ss and tt.** The osc configuration, run against the schematic without its estimated wire loads, gives a worst stage of 55.5, 53.6 and 52.9 ps at ss and -20, 27 and 85 C on the extracted ring, 32.4 to 35.0 ps at tt and 22.6 to 24.1 ps at ff. The same ring bench on the schematic with its 2 fF estimates gives 19.6 ps at ss and 85 C and 12.8 ps at tt and 27 C. Of the 23 fF on each drawn node, about 7.6 fF lies inside the slice (4.5 fF on the output risers, bar, reset drains and tap gate, 0.9 to 1.2 fF on each of the three input gate lines, measured by extracting the layout without its channel) and about 15.5 fF is the lane and its four drops. The lane pitch does not help (25.6, 24.0, 24.0 and 25.2 fF at 0.6, 0.8, 1.0 and 1.3 um, with the first stage), because a wider channel lengthens the drops as much as it relieves the lanes. Alternating the lanes between Metal4 and Metal5 lowered the mean to 21 fF but spread the nodes by 17 to 35%. At ss and 85 C the 21 fF between the estimate and the drawn wire cost 33 ps, about 1.6 ps a femtofarad, so 30 ps needs the wire load cut to about 9 fF, or a stronger stage.
+**The channel's wiring put the stage delay above 30 ps at ss and tt.** The channel core gave a worst stage of 55.5, 53.6 and 52.9 ps at ss and -20, 27 and 85 C on the extracted ring, 32.4 to 35.0 ps at tt and 22.6 to 24.1 ps at ff (first stage sizes). The same ring bench on the schematic with its 2 fF estimates gives 19.6 ps at ss and 85 C and 12.8 ps at tt and 27 C. Of the 23 fF on each drawn node, about 7.6 fF lies inside the slice (4.5 fF on the output risers, bar, reset drains and tap gate, 0.9 to 1.2 fF on each of the three input gate lines, measured by extracting the layout without its channel) and about 15.5 fF is the lane and its four drops. The lane pitch does not help (25.6, 24.0, 24.0 and 25.2 fF at 0.6, 0.8, 1.0 and 1.3 um, with the first stage), because a wider channel lengthens the drops as much as it relieves the lanes. Alternating the lanes between Metal4 and Metal5 lowered the mean to 21 fF but spread the nodes by 17 to 35%. At ss and 85 C the 21 fF between the estimate and the drawn wire cost 33 ps, about 1.6 ps a femtofarad. The present core drops the channel and runs the tracks over the rows, which leaves 5.8 to 7.7 fF on each node.
+
+**A femtofarad between two nodes moved the stage delays by up to 10 ps.** With the tracks over the rows and padded to equal capacitance (7.85 to 7.91 fF a node), the ring still gave 41.6 ps at ss and -20 C, with stage delays 30.1 ps apart. The cause was measured on the schematic ring with every node loaded by 6 fF, at ss and -20 C, where the stage delays lie within 2.1 ps of each other. Moving 2 fF of one node's load onto a coupling to the node k places on spread the stage delays by 20.1, 19.1, 22.3, 14.9, 17.3, 9.7 and 6.9 ps for k from 1 to 7, and 2 fF more on one node alone spread them by 16.4 ps. The feed-forward paths carry each disturbance around the whole ring, so the disturbances of all the couplings add up node by node, and equal capacitance is not enough. Superposing these measured responses predicted the pattern of the stage delays of two extracted cores from their capacitances alone (correlation 0.99), with the mean 2.5 ps high. The track order and the padding of each track were chosen with this prediction, so that the pulls of the couplings cancel.
+
+**Coupling to the gated rails and the taps splits rise from fall.** On the first balanced core the mean stage delay of every node came within 1.7 ps of the others, but each node's fall exceeded its rise by 0.5 to 6.6 ps, and the worst fall set the figure. The gap follows each node's coupling to the other stages' gated rails and taps, which the schematic experiment does not contain. A fit to four extracted cores reproduces it within 0.3 ps rms. The final padding minimises the worst predicted rise or fall, with each step checked by extracting the core again.
+
+**Grounded shields on both metals cost more than they removed.** Shielding every track with grounded lines beside it and over or under it cut the coupling between nodes to at most 0.77 fF, but raised the wiring to 8.7 to 11.8 fF a node, and the stage delays still spread by 26 ps with the worst at 41.8 ps, because the wiring then differed by 3 fF from node to node.
+
+**The compact core failed DRC in its slices and at its ends.** The narrower in3 and in5 devices lowered the N row by 0.05 um, so an odd node's off-device gate link sat 0.14 um from the ring_rst line. The tap's via on stage 0 came within 0.17 um of the first dummy, the dummy's VSS link under stage 0 sat 0.09 um from the node's own link, the two Via2 cuts of the tap's jog lay 0.08 um apart, and two tracks fell level with the pins, leaving drops under the Metal3 minimum area. Each wide dummy switch, shorted by one block of Metal1, needed the wide-metal spacing from the en and en_b lines. The row height now counts the gate pads, the first dummy stands 0.1 um off stage 0 with its rails bridged, the dummy's link sits on the node's, the tap joins the trigger on Metal2, short drops are lengthened past their pins, and the dummy switches are shorted by a riser on each strip and a block over their pads.
+
+The attempts on the band over the rows are listed below. Each figure comes from the ring bench on the extracted ring at ss, 1.08 V and -20 C (`signoff sim` on a scratch configuration with the schematic without wire loads, `--corner ss --at temp=-20`). Wiring is the extracted capacitance on each node, delays are the worst and the mean stage delay and the spread between the fastest and the slowest rise or fall.
+
+| Attempt | Change | Wiring (fF) | Worst (ps) | Mean (ps) | Spread (ps) |
+|---|---|---|---|---|---|
+| start | tracks padded to equal capacitance | 7.85 to 7.91 | 41.6 | 26.6 | 30.1 |
+| 1 | grounded shields on both metals, no padding | 8.74 to 11.81 | 41.8 | 30.8 | 26.0 |
+| 2 | new order, padding for equal predicted mean delays | 6.58 to 10.19 | 30.8 | 26.8 | 7.6 |
+| 3 | padding corrected by the measured rise and fall gaps | 6.70 to 10.27 | 30.2 | 26.5 | 7.6 |
+| 4 | padding for the least predicted worst rise or fall | 6.75 to 10.26 | 29.6 | 26.5 | 6.7 |
+| 5 | faster order, padding found as in 4 | 5.78 to 7.66 | 29.3 | 24.7 | 10.0 |
+
+Attempt 5 is drawn, with the DRC repairs above, which moved the predicted worst stage by under 0.2 ps. One ring run on the extracted core takes 2.5 to 3.6 minutes of CPU time.
 
 The picture doc/osc_layout.png is drawn from build/layout/osc.gds by `klayout -zz -r layout/picture.py`.
 
 ## Open
 
+**A start 5 ns after the previous stop opens late at ss.** In a window bench at ss, a start that came 5 ns after the previous stop opened en 900 ps after it instead of 790 ps, because the gate re-arms only when `done` rises, 3.9 ns after en falls at ss (pulse_gen bench). At 50 MHz a 15 ns interval leaves 5 ns until the next start, so intervals from about 15 ns up, which the plan converts at full rate up to 17 ns, open late at ss. The settle delay would have to be at most about 1.9 ns at ss and at least 1.5 ns at ff, which the present delay chain cannot give, because its delay changes by a factor of 2.4 from ff (1.66 ns) to ss (3.92 ns).
