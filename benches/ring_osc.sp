@@ -40,7 +40,7 @@ Xload_s load_s s vdd 0 sg13g2_dlygate4sd1_1
 
 .control
 set num_threads=1
-save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) i(vosc)
+save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(s) i(vosc)
 * Start from zero volts, because the operating point of the held ring fails to converge when cold
 * Run 36 ns, so that a ring of 50 ps stages still gives ten settling periods and ten measured ones
 * Take 2 ps steps at reltol 1e-3, which hold the period within 0.1% of a 1 ps run at reltol 1e-4 at tt and ff, where 5 ps steps were 0.4% and 0.7% long.
@@ -102,11 +102,18 @@ let delay_spread_ps = (worst - best) * 1e12
 let period_ps = period * 1e12
 let ring_edges = total / period
 let ring_current_ua = -supply * 1e6
+
+* Measure the Schmitt trigger's swing over the measured periods
+* s must toggle once a period for the counter, so a trigger that cannot follow the ring shows as a small swing.
+meas tran s_high max v(s) from=$&t_begin to=$&t_last
+meas tran s_low min v(s) from=$&t_begin to=$&t_last
+let trigger_swing_v = s_high - s_low
 echo stage_delay_ps = $&stage_delay_ps
 echo delay_spread_ps = $&delay_spread_ps
 echo period_ps = $&period_ps
 echo ring_edges = $&ring_edges
 echo ring_current_ua = $&ring_current_ua
+echo trigger_swing_v = $&trigger_swing_v
 .endc
 
 .end

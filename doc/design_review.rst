@@ -18,7 +18,7 @@ The first table holds the findings of the first review. The column "Covered by" 
      - A gated single-inverter stage is at least 36 ps at ss, so the 30 ps stage-delay row fails and the 2 ns error reaches 2.4 LSB.
      - high
      - Multipath stage with a feed-forward inverter from three nodes back, each stage behind its own header and footer. The error budget is written out in full, with the stage delay held to 19 ps at ss.
-     - ``ring`` bench at tt, ss and ff, each at -20, 27 and 85 C (row ``stage_delay``, schematic until the ring is drawn). ``convert`` bench at ss (row ``convert_2ns``).
+     - ``ring`` bench at tt, ss and ff, each at -20, 27 and 85 C (row ``stage_delay``, on the schematic with wire loads estimated from the drawn core) and the osc configuration's ``ring`` bench on the drawn core's extraction. ``convert`` bench at ss (row ``convert_2ns``).
    * - R2
      - pulse_gen had no clear, so a gate left open at power-up or by a reset inside a window ran through the reference reading.
      - high
@@ -117,7 +117,7 @@ The third table holds the findings of the review of the first transistor-level l
      - The first cut drew 144.4 uA at tt against 100 uA.
      - high
      - Ring buffers held while the ring runs, smaller switches and enable drivers, a lighter ring. Three attempts are recorded in the design notes.
-     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``).
+     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 97.0 uA on the schematic with the drawn core's wire loads estimated).
    * - L4
      - The matched launch flip-flops and muxes were copies, device for device.
      - medium
@@ -152,7 +152,7 @@ The third table holds the findings of the review of the first transistor-level l
      - At a given load the ring's current times its stage delay is constant, so cutting the ring's current costs stage delay at ss.
      - medium
      - Budget of 13 fC a raw step with extracted wires, and cuts to the other consumers first.
-     - ``current`` bench with each block's current, and the ``ring`` bench at ss. The extracted wires are not in the ``current`` bench yet.
+     - ``current`` bench with each block's current, and the ``ring`` bench at ss, both with the ring's wire loads estimated from the drawn core's extraction (7 fF a node). Neither has run on the extraction itself yet.
    * - L11
      - A ``cal_req`` waited for a sampling edge with ``done`` high, which a stream of straddling windows never gives.
      - high

@@ -576,59 +576,132 @@ device rst_inv_n sg13_lv_nmos $rst_inv_n_w $min_l 1 1 0
 device rst_inv_p sg13_lv_pmos $rst_inv_p_w $min_l 1 0 1
 
 # Set the trigger block: N row, a channel with one line a net, P row
-# Each device gets its own column, N and P alternating, every terminal dropping to its net's line.
-# The lines of VSS and VDD carry the gates that are tied off, and leave the block at its left edge.
-set trigger_nets {VSS ring_rst tap trigger trigger_b s keep_n keep_p ring_rst_b VDD}
-set trigger_ports {ring_rst tap s ring_rst_b}
+# Each P device shares the column of the N device listed before it where their drops cannot meet, and every
+# terminal drops to its net's line. The devices on the tap sit near the right end, next to stage 0, followed
+# only by the reset inverter, so that ring_rst and ring_rst_b cross no other column.
+# The lines of VSS and VDD carry the gates that are tied off, and leave the block at its left edge, as does s.
+set trigger_ports {ring_rst tap ring_rst_b}
 set trigger_devices {
-    latch_n      n VSS     tap        trigger
-    latch_p      p VDD     tap        trigger
-    hold_n       n keep_n  trigger    tap
-    hold_p       p keep_p  trigger    tap
+    buf2_n       n VSS     trigger_b  s
+    buf2_p       p VDD     trigger_b  s
     keep_n       n VSS     VDD        keep_n
     keep_p       p VDD     VSS        keep_p
     buf1_n       n VSS     trigger    trigger_b
-    latch_reset  p VDD     ring_rst_b tap
-    buf2_n       n VSS     trigger_b  s
     buf1_p       p VDD     trigger    trigger_b
+    hold_n       n keep_n  trigger    tap
+    hold_p       p keep_p  trigger    tap
+    latch_n      n VSS     tap        trigger
+    latch_p      p VDD     tap        trigger
+    latch_reset  p VDD     ring_rst_b tap
     rst_inv_n    n VSS     ring_rst   ring_rst_b
-    buf2_p       p VDD     trigger_b  s
     rst_inv_p    p VDD     ring_rst   ring_rst_b
 }
+
+# Stack the lines from the N row up
+# The tap and the trigger switch against each other, so quiet lines and wider gaps lie between them.
 set trig_y_n 1.4
-set trig_line0 2.6
-set trig_line_pitch 0.45
-foreach net $trigger_nets {
-    set trig_line($net) [expr {$trig_line0 + [lsearch $trigger_nets $net] * $trig_line_pitch}]
-}
-set trig_y_p [expr {$trig_line0 + [llength $trigger_nets] * $trig_line_pitch + 0.95}]
+set trigger_lines {trigger 2.6 keep_n 3.02 ring_rst 3.44 tap 4.2 keep_p 4.8 ring_rst_b 5.22 trigger_b 5.64 VSS 6.06 s 6.48 VDD 6.9}
+set trigger_nets [dict keys $trigger_lines]
+array set trig_line $trigger_lines
+set trig_y_p [expr {[lindex $trigger_lines end] + 1.4}]
 set trig_vdd [expr {$trig_y_p + 1.6}]
 
-# Give each device a column as wide as its diffusion and its side risers
-set x 0.55
+# Keep a device's risers farther from its gate's drop where either carries the tap or the trigger
+proc trig_clear {left gate right} {
+    foreach strip [list $left $right] {
+        if {$strip ni {VSS VDD} && $strip ne $gate && ($strip in {tap trigger} || $gate in {tap trigger})} { return 0.6 }
+    }
+    return 0.31
+}
+
+# Share a column when the N and P terminals in each lane carry one net, a rail, or lines far enough apart
+proc trig_can_share {n p} {
+    global trig_line
+    foreach a [lrange $n 2 4] b [lrange $p 2 4] lane {strip gate strip} {
+        if {$a eq $b || ($lane eq "strip" && ($a in {VSS VDD} || $b in {VSS VDD}))} { continue }
+        if {$trig_line($a) + 0.47 > $trig_line($b)} { return 0 }
+    }
+    return 1
+}
+
+# Group the devices into columns, each as wide and with its risers as far out as its widest device needs
+set trig_count 0
+set single ""
 foreach {name side left gate right} $trigger_devices {
-    set half [expr {max([half_width $name], max(0.31, [lindex [info_of $name gates] 0 3] + 0.16) + 0.19)}]
-    lappend trig_columns [expr {$x + $half}]
-    set x [expr {$x + 2 * $half + 0.25}]
+    set entry [list $name $side $left $gate $right]
+    if {$side eq "p" && $single ne "" && [trig_can_share $single $entry]} {
+        set single ""
+    } else {
+        incr trig_count
+        set single [expr {$side eq "n" ? $entry : ""}]
+    }
+    set column [expr {$trig_count - 1}]
+    lappend trig_device_column $column
+    set clear [expr {max([trig_clear $left $gate $right], [lindex [info_of $name gates] 0 3] + 0.16)}]
+    set half [expr {max([half_width $name], $clear + 0.19)}]
+    if {![info exists trig_clearance($column)]} { set trig_clearance($column) 0; set trig_half($column) 0 }
+    set trig_clearance($column) [expr {max($trig_clearance($column), $clear)}]
+    set trig_half($column) [expr {max($trig_half($column), $half, $trig_clearance($column) + 0.19)}]
+}
+set x 0.55
+for {set column 0} {$column < $trig_count} {incr column} {
+    lappend trig_columns [expr {$x + $trig_half($column)}]
+    set x [expr {$x + 2 * $trig_half($column) + 0.25}]
 }
 set trig_width [expr {$x + 0.3}]
 
+# Find the columns that each line crosses, a port's on to the right end and a left exit's from the first
+# A rail's line carries only gates, because sources on a rail rise to it.
+foreach net $trigger_nets {
+    set first $trig_count
+    set last -1
+    foreach {name side left gate right} $trigger_devices column $trig_device_column {
+        set on [expr {$net in {VSS VDD} ? [list $gate] : [list $left $gate $right]}]
+        if {$net in $on} { set first [expr {min($first, $column)}]; set last [expr {max($last, $column)}] }
+    }
+    if {$net in $trigger_ports} { set last [expr {$trig_count - 1}] }
+    if {$net in {VSS VDD s}} { set first 0 }
+    set trig_span($net) [list $first $last]
+}
+
+# Lower each P device to just above the highest line across its column, which shortens the drops of the tap
+# Its gate pad and strips must clear the Metal1 of a via on that line.
+set trig_p_lowest $trig_y_p
+foreach {name side left gate right} $trigger_devices column $trig_device_column {
+    set y_p $trig_y_p
+    if {$side eq "p"} {
+        set top 0
+        foreach net $trigger_nets {
+            lassign $trig_span($net) first last
+            if {$first <= $column && $column <= $last} { set top [expr {max($top, $trig_line($net))}] }
+        }
+        lassign [centre $name] cx cy
+        set lowest [lindex [info_of $name diff] 1]
+        foreach pad [info_of $name pads] { set lowest [expr {min($lowest, [lindex $pad 1] - 0.15)}] }
+        set y_p [snap [expr {min($trig_y_p, $top + 0.145 + 0.23 + $cy - $lowest)}]]
+        set trig_p_lowest [expr {min($trig_p_lowest, $y_p - [extent $name bottom])}]
+    }
+    lappend trig_rows $y_p
+}
+
 proc draw_trigger {} {
-    global trigger_devices trig_columns trig_y_n trig_y_p trig_vdd trig_width trig_line trigger_nets trigger_ports
+    global trigger_devices trig_device_column trig_columns trig_clearance trig_rows trig_y_n trig_p_lowest trig_vdd trig_width
+    global trig_line trigger_nets trigger_ports
     load trigger -silent
     rect m1 0 -0.24 $trig_width 0.24
     rect psd 0 -0.15 $trig_width 0.15
     rect psc 0.2 -0.08 [expr {$trig_width - 0.2}] 0.08
-    rect nwell -0.3 [expr {$trig_y_p - 1.4}] [expr {$trig_width + 0.3}] [expr {$trig_vdd + 0.4}]
+    rect nwell -0.3 [snap [expr {$trig_p_lowest - 0.4}]] [expr {$trig_width + 0.3}] [expr {$trig_vdd + 0.4}]
     rect m1 0 [expr {$trig_vdd - 0.24}] $trig_width [expr {$trig_vdd + 0.24}]
     rect nsd 0 [expr {$trig_vdd - 0.15}] $trig_width [expr {$trig_vdd + 0.15}]
     rect nsc 0.2 [expr {$trig_vdd - 0.08}] [expr {$trig_width - 0.2}] [expr {$trig_vdd + 0.08}]
-    foreach {name side left gate right} $trigger_devices x $trig_columns {
+    foreach {name side left gate right} $trigger_devices column $trig_device_column y_p $trig_rows {
+        set x [lindex $trig_columns $column]
         if {$side eq "n"} {
             set placed [put $name $x $trig_y_n]
             set rail 0
         } else {
-            set placed [put $name $x $trig_y_p]
+            set placed [put $name $x $y_p]
             set rail $trig_vdd
         }
         foreach index {0 1} net [list $left $right] where {left right} {
@@ -636,7 +709,7 @@ proc draw_trigger {} {
                 riser $placed $index $rail
             } else {
                 set y $trig_line($net)
-                set drop [side_riser $placed $index $where $y $y]
+                set drop [side_riser $placed $index $where $y $y $trig_clearance($column)]
                 via 1 $drop $y v h
                 lappend taps($net) $drop
             }
@@ -649,13 +722,14 @@ proc draw_trigger {} {
         lappend taps($gate) $px
     }
 
-    # Draw each net's line over its taps, a port's on to the block's right edge and a rail's from its left edge
+    # Draw each net's line over its taps, a port's on to the block's right edge and a rail's or s's from its left edge
     foreach net $trigger_nets {
         set y $trig_line($net)
         set xs [lsort -real $taps($net)]
         set x1 [expr {[lindex $xs 0] - 0.145}]
         set x2 [expr {[lindex $xs end] + 0.145}]
         if {$net in $trigger_ports} { set x2 $trig_width }
+        if {$net eq "s"} { set x1 0.05 }
         if {$net in {VSS VDD}} {
             set x1 0.05
             via 1 0.15 $y v h
@@ -670,7 +744,7 @@ draw_trigger
 # Fold the ring into two rows about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below
 # The bottom row is flipped, so that the two stages of a column share their pins' drop columns, the upper
 # stage's drops above the lower stage's. Columns -1 and 8 hold the dummy stages, and so does the empty column 0 below.
-set x0 [snap [expr {$trig_width + 4.5 + $pitch}]]
+set x0 [snap [expr {$trig_width + 1.9 + $pitch}]]
 proc slice_x {column row} {
     global x0 pitch
     return [expr {$x0 + $column * $pitch}]
@@ -845,47 +919,44 @@ rect m1 [slice_x 9 top] -0.24 [expr {$strap_x(VDD) - 0.3}] 0.24
 box values [expr {$strap_x(VDD) - 0.45}]um -0.05um [expr {$strap_x(VDD) - 0.35}]um 0.05um
 label VSS c m1
 
-# Place the trigger left of the top row on the shared VSS rail, and bring its nets across on Metal3 jogs
-# The tap's jog is the last, so that its Metal2 line meets no other line on its way into stage 0.
+# Place the trigger left of the top row, its tap line level with stage 0's, and join its other nets to the rows
+# The tap runs straight into stage 0, on Metal3 over the dummy, whose rails and links lie on Metal1 and Metal2,
+# and its Metal2 at stage 0 runs back far enough for the minimum area.
+# The lines of ring_rst below it and ring_rst_b above it turn down and up on Metal2 beside the block.
 set x_trigger 0.5
-place trigger $x_trigger 0 "" trigger
-set x_jog [expr {$x_trigger + $trig_width + 0.8}]
+set y_trigger [expr {$y_tap_line - $trig_line(tap)}]
+place trigger $x_trigger $y_trigger "" trigger
+set x_right [expr {$x_trigger + $trig_width}]
+set x_jog [expr {$x_right + 0.6}]
 set row_start [slice_x -1 top]
-rect m1 $x_trigger -0.24 $row_start 0.24
-foreach net {VDD ring_rst ring_rst_b tap} {
-    if {$net eq "VDD"} {
-        set y_block $trig_vdd
-        set y_row $y_vdd
-        rect m1 [expr {$x_trigger + $trig_width}] [expr {$y_block - 0.24}] [expr {$x_jog + 0.2}] [expr {$y_block + 0.24}]
-        rect m1 [expr {$x_jog - 0.2}] [expr {$y_row - 0.24}] $row_start [expr {$y_row + 0.24}]
-        stack $x_jog $y_block
-        stack $x_jog $y_row
-    } else {
-        set y_block $trig_line($net)
-        rect m2 [expr {$x_trigger + $trig_width}] [expr {$y_block - 0.1}] [expr {$x_jog + 0.145}] [expr {$y_block + 0.1}]
-        if {$net eq "tap"} {
-            # Join the tap on Metal2 alone, because its two lines lie too close for a Metal3 jog
-            set y_row $y_tap_line
-            if {abs($y_row - $y_block) > 0.6} { error "layout: the tap's lines are too far apart for a Metal2 jog" }
-            rect m2 [expr {$x_jog - 0.145}] [expr {$y_row - 0.1}] [expr {[slice_x 0 top] - 0.1}] [expr {$y_row + 0.1}]
-            rect m2 [expr {$x_jog - 0.145}] [expr {min($y_block, $y_row) - 0.1}] [expr {$x_jog + 0.145}] [expr {max($y_block, $y_row) + 0.1}]
-            set x_jog [expr {$x_jog + 0.6}]
-            continue
-        }
-        via 2 $x_jog $y_block h v
-        set y_row $line_y($net)
-        rect m1 [expr {$x_jog - 0.2}] [expr {$y_row - 0.08}] $row_start [expr {$y_row + 0.08}]
-        stack $x_jog $y_row
-    }
-    rect m3 [expr {$x_jog - 0.1}] [expr {min($y_block, $y_row) - 0.145}] [expr {$x_jog + 0.1}] [expr {max($y_block, $y_row) + 0.145}]
-    set x_jog [expr {$x_jog + 0.6}]
-}
-if {$x_jog > $band_x1 - 0.4} { error "layout: the trigger's jogs need more room left of the band" }
+rect m2 [expr {$x_right - 0.2}] [expr {$y_tap_line - 0.1}] [expr {$row_start - 0.1}] [expr {$y_tap_line + 0.1}]
+via 2 [expr {$row_start - 0.245}] $y_tap_line h h
+rect m3 [expr {$row_start - 0.245}] [expr {$y_tap_line - 0.1}] [slice_x 0 top] [expr {$y_tap_line + 0.1}]
+via 2 [slice_x 0 top] $y_tap_line h h
+rect m2 [expr {[slice_x 0 top] - 0.5}] [expr {$y_tap_line - 0.1}] [slice_x 0 top] [expr {$y_tap_line + 0.1}]
 
-# Bring s out to its pin
-set y_s $trig_line(s)
-rect m2 [expr {$x_trigger + $trig_width}] [expr {$y_s - 0.1}] [expr {$x_trigger + $trig_width + 0.6}] [expr {$y_s + 0.1}]
-box values [expr {$x_trigger + $trig_width + 0.3}]um [expr {$y_s - 0.05}]um [expr {$x_trigger + $trig_width + 0.4}]um [expr {$y_s + 0.05}]um
+# Join VSS and VDD to the rows' rails
+rect m1 [expr {$x_right - 0.2}] [expr {$y_trigger - 0.24}] $row_start 0.24
+rect m1 [expr {$x_right - 0.2}] [expr {$y_vdd - 0.24}] $row_start [expr {$y_trigger + $trig_vdd + 0.24}]
+
+# Turn ring_rst and ring_rst_b to the rows' lines
+foreach net {ring_rst ring_rst_b} {
+    set y_block [expr {$y_trigger + $trig_line($net)}]
+    set y_row $line_y($net)
+    if {($y_block - $y_tap_line) * ($y_row - $y_tap_line) <= 0 || abs($y_block - $y_tap_line) < 0.6} {
+        error "layout: the turn of $net would meet the tap's line"
+    }
+    rect m2 [expr {$x_right - 0.2}] [expr {$y_block - 0.1}] [expr {$x_jog + 0.1}] [expr {$y_block + 0.1}]
+    rect m2 [expr {$x_jog - 0.1}] [expr {min($y_block, $y_row) - 0.145}] [expr {$x_jog + 0.1}] [expr {max($y_block, $y_row) + 0.145}]
+    via 1 $x_jog $y_row h v
+    rect m1 [expr {$x_jog - 0.145}] [expr {$y_row - 0.08}] $row_start [expr {$y_row + 0.08}]
+}
+if {$x_jog > $band_x1 - 0.4} { error "layout: the trigger's nets need more room left of the band" }
+
+# Label s at the block's left edge
+set y_s [expr {$y_trigger + $trig_line(s)}]
+rect m2 [expr {$x_trigger + 0.05}] [expr {$y_s - 0.1}] [expr {$x_trigger + 0.6}] [expr {$y_s + 0.1}]
+box values [expr {$x_trigger + 0.3}]um [expr {$y_s - 0.05}]um [expr {$x_trigger + 0.4}]um [expr {$y_s + 0.05}]um
 label s c m2
 select top cell
 lassign [box values] bx1 by1 bx2 by2

@@ -18,32 +18,38 @@ The calibration edges are launched inside the analog core and pass through the s
 
 | Block | File | Function |
 |---|---|---|
-| pulse_gen | `spice/pulse_gen.sp` | Matched launch flip-flops on the falling edge of `ref_clk`, matched multiplexers, the edge gate with its clear, the settle flag `done` and the window toggle `tog`. |
-| osc | `spice/osc.sp` with `spice/gro_stage.sp` and `spice/schmitt.sp` | 15 stages, each driven from one, three and five nodes back behind its own header and footer, the ring reset and the Schmitt trigger on p0. |
+| pulse_gen | `spice/pulse_gen.sp` with `spice/launch_flop.sp` and `spice/edge_mux.sp` | Matched launch flip-flops on the falling edge of `ref_clk`, matched multiplexers, the edge gate with its clear, the settle flag `done` and the window toggle `tog`. |
+| osc | `spice/osc.sp` with `spice/gro_stage.sp` and `spice/schmitt.sp`, drawn by `layout/osc.tcl` | 15 stages, each driven from one, three and five nodes back behind its own header and footer, a tap inverter on every stage, the ring reset and the Schmitt trigger on stage 0's tap. The osc configuration simulates the drawn core's extraction, and the whole-circuit benches simulate `spice/osc_estimated.sp`, the schematic ring with wire loads estimated from it. |
 | cnt8 | `spice/cnt8.sp` with `spice/tspc_tff.sp` | 8-bit TSPC ripple counter on the rising edges of `s`. |
-| rdbuf | `spice/rdbuf.sp` | Readout buffer with a full-level output for any frozen input. |
+| rdbuf | `spice/rdbuf.sp` | Readout buffer with a full-level output for any frozen input, held while the ring runs and set to one state so that each reading resolves afresh. |
 | khogro_core | `spice/khogro_core.sp` | Instantiates the four blocks and 26 readout buffers. |
-| khogro_logic | `rtl/khogro_logic.sv` | Phase decode, capture on `done`, calibration, scaling and raw mode. |
+| khogro_logic | `rtl/khogro_logic.sv` with `rtl/khogro_reading.sv` | Phase decode, merge of count and phase, capture on `done`, calibration, idle park, scaling and raw mode. |
 | khogro_cosim | `rtl/khogro_cosim.sv` | One input and one output vector around the logic for d_cosim. |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/khogro.toml`, run by `.ci/run` on a clean clone in 49 minutes, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. The rows that are not met stand in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/khogro.toml` on this machine on 2026-12-20 (70 minutes on 8 cores), on the schematics of every block, with the osc ring's wire loads estimated from the extraction of the drawn core (7 fF a node, `spice/osc_estimated.sp`). The drawn core itself is judged by `signoff run signoff/osc.toml` on its extraction, in the last rows. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
-| convert_2ns_tt, 2.000 ns conversions after calibration | within ±1.5 LSB | tt | -0.67 to +0.83 LSB over eight codes | convert bench, schematic |
-| convert_2ns | within ±1.5 LSB | ss | every code 0, error -66.7 LSB, not met | convert bench, schematic |
-| convert_2ns | within ±1.5 LSB | ff | three codes within -0.42 to +0.08 LSB, five at +6.8 to +7.1 LSB, not met | convert bench, schematic |
+| convert_2ns_tt, 2.000 ns conversions after calibration | within ±1.5 LSB | tt | -0.79 to +1.46 LSB over eight codes | convert bench, schematic |
+| convert_2ns | within ±1.5 LSB | ss | -2.04 to +2.33 LSB, not met | convert bench, schematic |
+| convert_2ns | within ±1.5 LSB | ff | -0.67 to +0.08 LSB | convert bench, schematic |
 | calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, schematic |
-| stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 12.3 ps, 18.9 ps, 9.1 ps | ring bench, schematic |
-| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 144 uA, not met | current bench, schematic |
-| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | 0 LSB, at the search's 0.02 LSB resolution | hold bench, schematic |
-| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 3.7 nA | leakage bench, schematic |
-| paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -1.48 to +2.04 ps | paths bench, schematic |
-| settle_margin, review finding R4 | at least 0 ns | ss | 2.43 ns (settle 3.84 ns, ripple 1.41 ns) | settle bench, schematic |
+| stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.9 ps, 26.8 ps, 12.5 ps | ring bench, schematic |
+| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 97.0 uA (pulse_gen 38.4, osc 44.4, cnt8 4.9, readout 9.4) | current bench, schematic |
+| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | no figure, the search found no step of the reading in its 16 ps interval, not met | hold bench, schematic |
+| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 12.0 nA | leakage bench, schematic |
+| paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -0.73 to +2.33 ps | paths bench, schematic |
+| boundary_reading_errors, review findings R5 and L2 | 0 | tt, ss, ff and 8 samples at tt | 0 at every corner and sample | boundary bench, schematic |
+| boundary_count_errors | 0 | tt, ss, ff and 8 samples at tt | 4 at tt, 34 at ss, 0 at ff, 16 at one sample, all in the train's first window, not met | boundary bench, schematic |
+| boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 19, 17 and 8, not met | boundary bench, schematic |
+| short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic |
+| boundary_lag | within ±7 raw steps | tt, ss, ff and 8 samples at tt | 0 at tt, -6 at ss, 0 at ff, 0 or +1 over the samples | boundary bench, schematic |
+| stage_delay of the drawn core alone | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.9 ps, 28.9 ps, 12.4 ps | ring bench, extracted layout |
+| trigger_swing of the drawn core | at least 1.0 V | tt, ss, ff at -20, 27, 85 C | 1.27 to 1.29 V, 1.17 to 1.21 V, 1.38 to 1.39 V | ring bench, extracted layout |
 
-The ring runs at 10.9 ps a raw step at tt (period 327 ps), 17.1 ps at ss and 7.4 ps at ff and -20 C, from the ring bench's periods.
+With the estimated loads the ring runs at 16.0 ps a raw step at tt, 25.7 ps at ss and 10.9 ps at ff, all at 27 C, from the ring bench's periods. The drawn core is 69.5 by 17.7 um and carries 5.8 to 7.7 fF of wiring on each ring node.
 
 ## Tools
 
@@ -59,25 +65,26 @@ Run the tests, as `.ci/run` does:
 
     make test
 
-`make test` runs the behavioural logic testbench in Icarus and then `signoff run` on every configuration in `signoff/`. `make cosim` builds the logic's cosimulation library with Verilator, and every bench that needs it calls it.
+`make test` runs the behavioural logic testbench in Icarus, the tests of the benches' own measurements (`tests/test_*.tcl`), and then `signoff run` on every configuration in `signoff/`. `make cosim` builds the logic's cosimulation library with Verilator, and `make layout` draws the osc core in Magic into `build/layout/osc.gds`. Both run before the tests.
 
 ## CPU time
 
-Each bench runs ngspice on one thread. The times below were measured on this machine with other runs beside them, so they vary by about a factor of 1.5.
+Each bench runs ngspice on one thread. The times below are the wall times of each run in that sign-off run, with eight runs side by side on 8 cores, so one run alone takes about two thirds of them.
 
-| Bench | Runs | CPU time of one run |
+| Bench | Runs | Time of one run |
 |---|---|---|
-| convert | tt, ss, ff | 31 min alone at tt, 45 to 48 min with the three corners in parallel |
-| ring | 3 corners at -20, 27 and 85 C | 75 to 100 s |
-| hold | ff at 85 C, 16 transients | about 15 min |
-| current | tt | 11 min |
-| leakage | tt at 85 C | 3 min |
-| paths | tt, 8 mismatch samples | about 1 min a sample |
-| clear, settle, pulse_gen | every row's corners | 15 to 60 s |
-| counter | tt, ss, ff | 1 to 3 min |
-| rdbuf | tt, ss, ff | 16 s |
+| convert | tt, ss, ff | 32 to 46 min |
+| boundary | tt, ss, ff and 8 samples at tt | about 21 min |
+| hold | ff at 85 C, a search of several transients | 13 min when it stops after 7 transients |
+| current | tt | 13 min |
+| ring | 3 corners at -20, 27 and 85 C | 4 to 6 min |
+| counter, counter_rest | tt, ss, ff | 3 to 11 min |
+| leakage | tt at 85 C | 4 min |
+| paths | tt, 8 mismatch samples | about 3 min a sample |
+| pulse_gen, rdbuf, clear, settle, schmitt | every row's corners | 0.5 to 4 min |
+| ring of the drawn core | 3 corners at -20, 27 and 85 C | 6 to 9 min, with two runs side by side |
 
-The convert run is over its budget of 20 minutes because the core has about 900 transistors with its kit drivers and loads, twice the plan's estimate, at about 7 ms a time step at a 5 ps maximum step. `.ci/run` prints its elapsed time at the end. Its last clean run took 49 minutes on 8 cores, over the 40 minutes aimed at.
+The ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run at tt and ff. The convert and boundary benches force those steps only while `done` is low, through an XSPICE oscillator that drives nothing, and let the step grow to 50 ps while the ring is frozen, which cut the convert run from about 80 to 26 minutes of one core at tt. It is still over its budget of 20 minutes. `.ci/run` prints its elapsed time at the end.
 
 ## Open items
 

@@ -96,6 +96,22 @@ Each figure comes from `signoff sim signoff/khogro.toml current --corner tt` and
 
 Attempt 2 closes faster than it opens, so the pulse inside the gate is narrower and loses more. Attempt 1 halves the error but costs 2.7 uA and still misses a quarter LSB. Attempt 3 gains only 5 ps more for 7.5 uA, and its en to en_b skew grew to 11.3 ps at ss, so none was kept. A fix needs en edges that finish within about 150 ps at ss, or a constant widening of about 300 ps, which would run the ring longer in every conversion. Attempt 1 also made a 1 ns window 3 ps short when its start fell at the same moment as its stop rose, because the larger slave pass gate kicked `open_s1`; the bench therefore keeps every start 0.7 ns wide. Figures come from the schematic, in window benches outside CI and in the pulse_gen bench.
 
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `signoff sim signoff/khogro.toml BENCH --corner C --at temp=T` (and `--at vdd=1.08` for the last column). The counter ran on the schematic with its keepers, the ring on the extracted core, the others on the schematic.
+
+| Bench | Row | ss, 1.08 V, -20 C | ff, 1.32 V, 85 C | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| counter | counter_count, counter_carry | met, ripple 1.81 ns | met, ripple 0.74 ns | met, ripple 1.09 ns |
+| rdbuf | readout_level | 0.504 V, missed | met | met |
+| schmitt | schmitt_hysteresis | 0.455 V | 0.148 V | 0.158 V |
+| pulse_gen | enable_skew | 5.14 ps, missed | 0.42 ps | 1.00 ps |
+| pulse_gen | short_window_linearity | 60.8 ps, missed | 4.2 ps | 14.9 ps, missed |
+| pulse_gen | settle_delay, window_linearity | met | met | met |
+| ring | stage_delay | 25.7 ps | 11.6 ps | see below |
+
+The readout buffer's miss is listed under "Open" with its cause. The enable skew at ss and -20 C is 0.14 ps over its limit, and the short-window error is the one listed under "Gate pulse". Both stand in `signoff/pending`.
+
 ## Simulation
 
 **The 5 ps maximum step made the ring 0.4% slow at tt and 0.7% at ff.** Against a 1 ps run at reltol 1e-4, the ring bench's period at 27 C came out as follows. Each run is the ring bench's deck with the step and reltol changed, run by hand.
@@ -113,9 +129,9 @@ A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and
 
 ## Layout
 
-The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core is 76.0 by 17.9 um (1361 um²). layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
+The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core is 69.5 by 17.7 um (1229 um²). layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
 
-The osc configuration (`signoff run signoff/osc.toml -j 2`) passes on this layout: DRC finds no violation, LVS matches 193 devices and 21 ports against the schematic without wire loads, and LVS refuses the planted layout fault. The extraction carries 5.8 to 7.7 fF on each ring node (240 fF of wiring in all). The ring bench on the extracted ring gives these stage delays, the worst stage and edge and the mean (period over 30), without mismatch.
+The osc configuration (`signoff run signoff/osc.toml -j 2`) passes on this layout: DRC finds no violation, LVS matches 193 devices and 21 ports against the schematic without wire loads, and LVS refuses the planted layout fault. The extraction carries 5.8 to 7.7 fF on each ring node (229 fF of wiring in all). The ring bench on the extracted ring gives these stage delays, the worst stage and edge and the mean (period over 30), without mismatch.
 
 | Corner | -20 C worst / mean (ps) | 27 C worst / mean (ps) | 85 C worst / mean (ps) |
 |---|---|---|---|
@@ -141,7 +157,7 @@ The track order and padding were balanced for the worst stage at ss and -20 C, n
 
 **Grounded shields on both metals cost more than they removed.** Shielding every track with grounded lines beside it and over or under it cut the coupling between nodes to at most 0.77 fF, but raised the wiring to 8.7 to 11.8 fF a node, and the stage delays still spread by 26 ps with the worst at 41.8 ps, because the wiring then differed by 3 fF from node to node.
 
-**The compact core failed DRC in its slices and at its ends.** The narrower in3 and in5 devices lowered the N row by 0.05 um, so an odd node's off-device gate link sat 0.14 um from the ring_rst line. The tap's via on stage 0 came within 0.17 um of the first dummy, the dummy's VSS link under stage 0 sat 0.09 um from the node's own link, the two Via2 cuts of the tap's jog lay 0.08 um apart, and two tracks fell level with the pins, leaving drops under the Metal3 minimum area. Each wide dummy switch, shorted by one block of Metal1, needed the wide-metal spacing from the en and en_b lines. The row height now counts the gate pads, the first dummy stands 0.1 um off stage 0 with its rails bridged, the dummy's link sits on the node's, the tap joins the trigger on Metal2, short drops are lengthened past their pins, and the dummy switches are shorted by a riser on each strip and a block over their pads.
+**The compact core failed DRC in its slices and at its ends.** The narrower in3 and in5 devices lowered the N row by 0.05 um, so an odd node's off-device gate link sat 0.14 um from the ring_rst line. The tap's via on stage 0 came within 0.17 um of the first dummy, the dummy's VSS link under stage 0 sat 0.09 um from the node's own link, the two Via2 cuts of the tap's jog lay 0.08 um apart, and two tracks fell level with the pins, leaving drops under the Metal3 minimum area. Each wide dummy switch, shorted by one block of Metal1, needed the wide-metal spacing from the en and en_b lines. The row height now counts the gate pads, the first dummy stands 0.1 um off stage 0 with its rails bridged, the dummy's link sits on the node's, the tap then joined the trigger on Metal2, short drops are lengthened past their pins, and the dummy switches are shorted by a riser on each strip and a block over their pads.
 
 The attempts on the band over the rows are listed below. Each figure comes from the ring bench on the extracted ring at ss, 1.08 V and -20 C (`signoff sim` on a scratch configuration with the schematic without wire loads, `--corner ss --at temp=-20`). Wiring is the extracted capacitance on each node, delays are the worst and the mean stage delay and the spread between the fastest and the slowest rise or fall.
 
@@ -156,8 +172,39 @@ The attempts on the band over the rows are listed below. Each figure comes from 
 
 Attempt 5 is drawn, with the DRC repairs above, which moved the predicted worst stage by under 0.2 ps. One ring run on the extracted core takes 2.5 to 3.6 minutes of CPU time.
 
+**The Schmitt trigger did not follow the running ring, because its input and output carried about 10 fF of wiring each.** In a 6 ns run of the extracted core at tt, p0 swung from rail to rail while s stayed between -1 and +2 mV, stage 0's tap swung only from 0.30 to 1.04 V, and the trigger's output peaked at 0.24 V. The extraction put 10.3 fF of wiring on stage 0's tap, against 0.45 fF on every other tap, and 9.4 fF on the trigger's output, 4.7 fF of it between the two. Each of the trigger's 13 devices had its own column and each net one Metal2 line 0.45 um from the next, so the tap and the output ran side by side across most of the block, and the tap then crossed a 3.9 um gap and the dummy slice. The schematic trigger alone follows the ring with little margin (s rises 171 ps after p0 at tt). The block is now drawn as follows.
+
+- The devices on the tap sit near the block's right end, next to stage 0, followed only by the reset inverter, and s leaves at the left edge, so that the tap's line spans the last four columns and ring_rst and ring_rst_b cross no other device.
+- Each P device shares the column of the N device before it wherever their drops cannot meet, which leaves 8 columns for 13 devices, and sits just above the highest line that crosses its column.
+- The trigger's line is the lowest and the tap's lies 1.6 um higher, with only quiet lines or none between them, and each riser in a column that carries the tap or the trigger keeps 0.6 um from the gate's drop.
+- The block sits 0.47 um lower, so that its tap line is level with stage 0's and runs straight into it, on Metal3 over the dummy. ring_rst and ring_rst_b turn on Metal2 beside the block, which closes the gap to the dummy to 1.3 um. The block is 16.0 um wide instead of 19.9 um.
+
+The wiring of each redraw, from the extraction of `signoff run signoff/osc.toml --only drc,lvs,pex`:
+
+| Redraw | Change | Tap (fF) | Trigger output (fF) | Between them (fF) |
+|---|---|---|---|---|
+| start | a column a device, lines 0.45 um apart | 10.30 | 9.39 | 4.74 |
+| 1 | the tap's devices at the right end, quiet lines beside the tap and the output | 5.60 | 5.46 | 1.25 |
+| 2 | P devices lowered to the lines that cross their columns | 4.91 | 4.82 | 1.16 |
+| 3 | N and P devices paired in columns, wider risers, the tap straight into stage 0 | 3.20 | 2.79 | 0.60 |
+
+Redraw 2 also left the tap's Metal2 0.18 um from the Metal2 pad of the ring_rst_b jog, which redraw 3 removed. Redraw 3 is drawn: DRC finds no violation, LVS matches, and the ring nodes keep their wiring (p0 6.61 fF against 6.58 fF). The ring bench on its extraction (`signoff sim signoff/osc.toml ring --corner C --at temp=T`) gives the following.
+
+| Corner | trigger_swing_v (V) | stage_delay (ps) |
+|---|---|---|
+| tt, 27 C | 1.28 | 17.4 |
+| ss, -20 C | 1.21 | 28.9 |
+| ff, 85 C | 1.38 | 12.4 |
+
 The picture doc/osc_layout.png is drawn from build/layout/osc.gds by `klayout -zz -r layout/picture.py`.
 
 ## Open
+
+**The hold search found one phase over 31 ps of window at ff and 85 C.** In the hold bench at ff and 85 C, on the schematic with estimated wire loads, the reading stayed at phase 14 for every window from 1.000 to 1.016 ns after a 5 ns gap, so the search stopped with no step inside its interval. A run with the interval widened to 32 ps by hand read phase 14 up to 1.031 ns and then showed p0 still moving in the last nanosecond of the gap. At phase 14 p0 is the node in its falling edge, so the freeze catches it mid-edge. Its movement after the freeze is not explained yet, and the row `hold_drift` has no figure until it is.
+
+**The whole-circuit benches do not simulate the drawn core yet.** The first extraction of the compact core carried 10.3 fF on stage 0's tap and 9.4 fF on the trigger's output, and s did not follow the ring (see "Layout"). The whole-circuit sign-off run then in hand moved to spice/osc_estimated.sp, the schematic ring with 7 fF on each node from the extraction, and the trigger was redrawn after it. Every figure of signoff/khogro.toml therefore comes from that schematic with estimated loads, and the drawn core is judged by its own configuration, signoff/osc.toml, with rows `stage_delay` and `trigger_swing`. The next step is to give osc its layout key in signoff/khogro.toml again and rerun every bench on the extraction.
+
+**The readout buffer resolves slowly at its threshold at ss and -20 C.** In the rdbuf bench at ss and -20 C, a frozen input at the upper threshold (0.567 V) flipped the output 1.9 ns after the level was applied, so the sample at the end of the 2 ns step read 0.50 V from a rail against the 0.1 V of row `readout_level`. At ff and 85 C, at 1.32 V and at 1.08 V, the row is met. A ring node frozen that close to the threshold is read late in the settle window, and the decode then sees a bubble.
+
 
 **A start 5 ns after the previous stop opens late at ss.** In a window bench at ss, a start that came 5 ns after the previous stop opened en 900 ps after it instead of 790 ps, because the gate re-arms only when `done` rises, 3.9 ns after en falls at ss (pulse_gen bench). At 50 MHz a 15 ns interval leaves 5 ns until the next start, so intervals from about 15 ns up, which the plan converts at full rate up to 17 ns, open late at ss. The settle delay would have to be at most about 1.9 ns at ss and at least 1.5 ns at ff, which the present delay chain cannot give, because its delay changes by a factor of 2.4 from ff (1.66 ns) to ss (3.92 ns).
