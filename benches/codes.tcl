@@ -4,6 +4,7 @@ namespace eval codes {
     variable bits 15
     variable fraction_bits 3
     variable lsb_ps 30.0
+    variable step_limit_ps 3.5
 }
 
 # Read the supply and interval that the deck echoes
@@ -21,6 +22,20 @@ proc codes::setup {lines} {
         return [list $vdd $interval]
     }
     error "no code_setup line"
+}
+
+# Read the largest time step while the ring ran, refusing a step clock that forced none
+proc codes::step {lines} {
+    variable step_limit_ps
+    foreach line $lines {
+        if {[lindex $line 0] ne "code_step"} continue
+        if {[llength $line] != 3 || [lindex $line 1] ne "max_ps"} {error "garbled step line: $line"}
+        set step [lindex $line 2]
+        if {![string is double -strict $step] || $step <= 0} {error "garbled step line: $line"}
+        if {$step > $step_limit_ps} {error "ring time step reached $step ps, above $step_limit_ps ps"}
+        return $step
+    }
+    error "no code_step line"
 }
 
 # Turn one bit voltage into a level, refusing anything between the rails

@@ -81,16 +81,27 @@ Xcal_start_buffer cal_start_d cal_start_logic VDD 0 sg13g2_buf_2
 Xcal_stop_buffer cal_stop_d cal_stop_logic VDD 0 sg13g2_buf_2
 
 * time step clock
-* An event every 2 ps while done is low forces the ring's time step while it runs and the counter settles, and lets the step grow to 50 ps while it is frozen. Its output drives nothing.
-Astep_clock xcore.done step_clock step_clock_model
-.model step_clock_model d_osc(cntl_array=[0 0.4 0.8 2] freq_array=[2.5e11 2.5e11 1e8 1e8]
+* Each edge of the bridge below puts an analog breakpoint, so the steps are at most 3 ps while en is high, and
+* grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no breakpoint, and left the
+* running ring at steps of 33 ps median and up to 50 ps, with its period 4% long at ss.
+Astep_sense [xcore.en] [step_enable] step_sense_model
+.model step_sense_model adc_bridge(in_low=0.05 in_high=0.1 rise_delay=1e-15 fall_delay=1e-15)
+Astep_hold step_enable step_gate step_hold_model
+.model step_hold_model d_buffer(rise_delay=1e-15 fall_delay=0.1e-9 input_load=1e-15)
+Astep_clock VDD step_clock step_clock_model
+.model step_clock_model d_osc(cntl_array=[0 2] freq_array=[8.333e10 8.333e10]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)
+Astep_and [step_clock step_gate] step_pulse step_and_model
+.model step_and_model d_and(rise_delay=1e-15 fall_delay=1e-15 input_load=1e-15)
+Astep_bridge [step_pulse] [step_node] step_bridge_model
+.model step_bridge_model dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=3e-12 t_fall=3e-12)
+Rstep step_node 0 1k
 
 .control
 set num_threads=1
-save v(VDD) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
+save v(VDD) v(xcore.en) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-* Relax reltol to 1e-3, because with 2 ps steps it holds the ring's period within 0.1% of a 1 ps run at reltol 1e-4 (ring bench at tt and ff) and each step then takes fewer iterations.
+* Relax reltol to 1e-3, because with steps of 3 ps or less it holds the ring's period within 0.1% of a 1 ps run at reltol 1e-4 (ring bench at tt and ff) and each step then takes fewer iterations.
 option reltol=1e-3
 tran 1p 645n 0 50p uic
 
@@ -104,6 +115,13 @@ echo cal_time_ns = $&cal_time
 * valid stays high through back-to-back codes, so each period is sampled on its own. The post script decodes them.
 let vsupply = v(VDD)[0]
 echo code_setup vdd $&vsupply interval_ps $&interval_ps
+
+* Report the largest time step while en is high, so that a step clock that forces nothing fails in the post script
+let points = length(time)
+let running = v(xcore.en)[0,points-2] gt vhalf
+let ring_step = vecmax((time[1,points-1] - time[0,points-2]) * running) * 1e12
+echo code_step max_ps $&ring_step
+
 meas tran first_valid when v(valid)=$&vhalf rise=1
 let tread = first_valid + 5e-9
 let k = 0

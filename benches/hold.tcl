@@ -38,14 +38,24 @@ proc simulate {gap window} {
     set handle [open $name.log]
     set text [read $handle]
     close $handle
-    return [hold::bits [hold::read_levels $text]]
+    set levels [hold::read_levels $text]
+    set bits [hold::bits $levels]
+    set moved [hold::moved $levels]
+    if {$moved ne ""} {
+        puts "hold: run $runs, nodes $moved changed in the last nanosecond, read at the end"
+        flush stdout
+    }
+    return $bits
 }
 
 # Search the step after a 5 ns and a 25 ns gap
-# A 16 ps interval holds at least one raw step of the ring, and five halvings leave 0.5 ps, 0.017 LSB.
+# One phase can read for about three raw steps at the wrap between the two half periods, so the search moves its first
+# 16 ps interval up to twice, doubling it, before it halves. The search after the long gap starts from the first step
+# and can move five times, out to 62 ps, about 2 LSB. A 1 ps final interval puts each step within 0.5 ps, and a search
+# that stops beside an undecided reading within 1 ps, so the drift is within 0.067 LSB.
 set lower 1.000e-9
 set upper 1.016e-9
-if {[catch {hold::drift simulate 5e-9 25e-9 $lower $upper 5} result]} {
+if {[catch {hold::drift simulate 5e-9 25e-9 $lower $upper 1e-12 2 5} result]} {
     puts stderr "hold: $result"
     exit 1
 }

@@ -18,7 +18,7 @@ The first table holds the findings of the first review. The column "Covered by" 
      - A gated single-inverter stage is at least 36 ps at ss, so the 30 ps stage-delay row fails and the 2 ns error reaches 2.4 LSB.
      - high
      - Multipath stage with a feed-forward inverter from three nodes back, each stage behind its own header and footer. The error budget is written out in full, with the stage delay held to 19 ps at ss.
-     - ``ring`` bench at tt, ss and ff, each at -20, 27 and 85 C (row ``stage_delay``, on the schematic with wire loads estimated from the drawn core) and the osc configuration's ``ring`` bench on the drawn core's extraction. ``convert`` bench at ss (row ``convert_2ns``).
+     - ``ring`` bench at tt, ss and ff, each at -20, 27 and 85 C (row ``stage_delay``, on the drawn core's extraction) and the osc configuration's ``ring`` bench on the same extraction. ``convert`` bench at ss (row ``convert_2ns``).
    * - R2
      - pulse_gen had no clear, so a gate left open at power-up or by a reset inside a window ran through the reference reading.
      - high
@@ -112,12 +112,12 @@ The third table holds the findings of the review of the first transistor-level l
      - The count changed 21 raw steps after p0 rose in a free-running ring, outside the correction window, so a band of freeze phases read one period off.
      - high
      - The logic rotates the decoded phase by the constant ``LAG``, the freeze phase at which the settled count changes, and corrects the count within 7 steps each side of it.
-     - ``boundary`` bench at tt, ss and ff and with 8 mismatch samples at tt (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage`` with their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``.
+     - ``boundary`` bench at tt, ss and ff and with 8 mismatch samples at tt (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage`` with their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench loses counts after restarts from a high Schmitt trigger (design notes, Open), which is not fixed yet and stands in ``signoff/pending``.
    * - L3
      - The first cut drew 144.4 uA at tt against 100 uA.
      - high
      - Ring buffers held while the ring runs, smaller switches and enable drivers, a lighter ring. Three attempts are recorded in the design notes.
-     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 97.0 uA on the schematic with the drawn core's wire loads estimated).
+     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 104.5 uA on the drawn core's extraction, not met, listed in ``signoff/pending``).
    * - L4
      - The matched launch flip-flops and muxes were copies, device for device.
      - medium
@@ -131,7 +131,7 @@ The third table holds the findings of the review of the first transistor-level l
    * - L6
      - The convert run took 31 minutes at tt with a 5 ps maximum step held through the frozen ring.
      - medium
-     - The ring bench measured the period error against the step settings. Ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run, and the convert and boundary benches force them only while ``done`` is low.
+     - The ring bench measured the period error against the step settings. Ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run. The convert and boundary benches put a breakpoint every 3 ps only while ``en`` is high and for 0.1 ns after it falls. Their first step clock drove nothing and forced no step, which the design notes record.
      - Step study in the design notes. ``.ci/run`` prints its elapsed time and the README lists each bench's CPU time.
    * - L7
      - ``ring_rst`` left the Schmitt trigger's output high, so the first rise of p0 after a reset gave no count.
@@ -152,7 +152,7 @@ The third table holds the findings of the review of the first transistor-level l
      - At a given load the ring's current times its stage delay is constant, so cutting the ring's current costs stage delay at ss.
      - medium
      - Budget of 13 fC a raw step with extracted wires, and cuts to the other consumers first.
-     - ``current`` bench with each block's current, and the ``ring`` bench at ss, both with the ring's wire loads estimated from the drawn core's extraction (7 fF a node). Neither has run on the extraction itself yet.
+     - ``current`` bench with each block's current, and the ``ring`` bench at ss, both on the drawn core's extraction (11.5 fC a raw step at tt).
    * - L11
      - A ``cal_req`` waited for a sampling edge with ``done`` high, which a stream of straddling windows never gives.
      - high

@@ -9,8 +9,8 @@ set p3_w 0.5
 set n3_w 0.31
 set p5_w 0.97
 set n5_w 0.63
-set tap_p_w 0.3
-set tap_n_w 0.15
+set tap_p_w 0.6
+set tap_n_w 0.3
 set reset_n_w 0.15
 set reset_p_w 0.15
 set rst_inv_n_w 0.3
@@ -20,7 +20,7 @@ set latch_p_w 0.3
 set hold_n_w 0.15
 set hold_p_w 0.15
 set keep_n_w 0.15
-set keep_n_l 3.0
+set keep_n_l 1.5
 set keep_p_w 0.15
 set keep_p_l 0.3
 set latch_reset_w 0.3

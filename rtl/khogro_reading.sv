@@ -41,8 +41,8 @@ module khogro_reading #(
         thermometer = ph ^ 15'b010_1010_1010_1010;
         ones = '0;
         for (int i = 0; i < 15; i++) ones = ones + 5'(thermometer[i]);
-        rising = (ones == 5'd0) ? 5'd0 : ones - 5'd1;
-        falling = (ones == 5'd15) ? 5'd14 : 5'd29 - ones;
+        rising = ones - 5'd1;
+        falling = 5'd29 - ones;
         if (ones == 5'd0) phase = 5'd29;
         else if (distance(thermometer, ideal_state(rising)) <= distance(thermometer, ideal_state(falling))) phase = rising;
         else phase = falling;

@@ -21,6 +21,6 @@ XMN5 out in5 rail_n VSS sg13_lv_nmos w=0.63u l=0.13u
 
 * Tap the output
 * Every stage carries this inverter, so every node sees the same load. Stage 0's tap is the input of the Schmitt trigger, and on the gated rails it draws nothing from a frozen node at mid-rail.
-XMPT tap out rail_p VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, light load on the node
-XMNT tap out rail_n VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on the node
+XMPT tap out rail_p VDD sg13_lv_pmos w=0.6u l=0.13u $ twice minimum, stage 0's tap must swing the trigger within the low half period at ss
+XMNT tap out rail_n VSS sg13_lv_nmos w=0.3u l=0.13u $ twice minimum, as the PMOS
 .ends

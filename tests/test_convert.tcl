@@ -11,6 +11,7 @@ set lines [codes::read_log [file join $cases convert_known.log]]
 lassign [codes::setup $lines] vdd interval
 harness::near setup_supply $vdd 1.2 1e-9
 harness::near setup_interval $interval 2000 1e-9
+harness::near step_known [codes::step $lines] 3.0 1e-9
 set decoded [codes::decode $lines $vdd]
 harness::verdict skips_valid_low [expr {[llength $decoded] == 3}] "read [llength $decoded] codes, expected 3"
 set errors [codes::errors $decoded $interval]
@@ -30,6 +31,9 @@ harness::fails short_sample_line {
     codes::decode $broken [lindex [codes::setup $broken] 0]
 }
 harness::fails missing_log {codes::read_log [file join $cases convert_absent.log]}
+harness::fails step_twice_forced {codes::step [codes::read_log [file join $cases convert_step_6ps.log]]}
+harness::fails missing_step {codes::step [codes::read_log [file join $cases convert_no_step.log]]}
+harness::fails garbled_step {codes::step [codes::read_log [file join $cases convert_garbled_step.log]]}
 
 # Run the post script on a known log and on a broken one
 proc run_post {log} {
@@ -46,6 +50,8 @@ lassign [run_post [file join $cases convert_known.log]] status output
 set printed [regexp -all -line {^error_lsb = -?[0-9.]+$} $output]
 harness::verdict post_prints_errors [expr {$status == 0 && $printed == 3 && [string match "*conversions = 3*" $output]}] "status $status, $printed errors: $output"
 lassign [run_post [file join $cases convert_mid_rail.log]] status output
-harness::verdict post_fails_on_mid_rail [expr {$status != 0}] "exit status 0: $output"
+harness::verdict post_fails_on_mid_rail [expr {$status != 0 && [string match "*between the rails*" $output]}] "status $status: $output"
+lassign [run_post [file join $cases convert_step_6ps.log]] status output
+harness::verdict post_fails_on_coarse_step [expr {$status != 0 && [string match "*time step*" $output]}] "status $status: $output"
 
 harness::finish

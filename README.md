@@ -19,7 +19,7 @@ The calibration edges are launched inside the analog core and pass through the s
 | Block | File | Function |
 |---|---|---|
 | pulse_gen | `spice/pulse_gen.sp` with `spice/launch_flop.sp` and `spice/edge_mux.sp` | Matched launch flip-flops on the falling edge of `ref_clk`, matched multiplexers, the edge gate with its clear, the settle flag `done` and the window toggle `tog`. |
-| osc | `spice/osc.sp` with `spice/gro_stage.sp` and `spice/schmitt.sp`, drawn by `layout/osc.tcl` | 15 stages, each driven from one, three and five nodes back behind its own header and footer, a tap inverter on every stage, the ring reset and the Schmitt trigger on stage 0's tap. The osc configuration simulates the drawn core's extraction, and the whole-circuit benches simulate `spice/osc_estimated.sp`, the schematic ring with wire loads estimated from it. |
+| osc | `spice/osc.sp` with `spice/gro_stage.sp` and `spice/schmitt.sp`, drawn by `layout/osc.tcl` | 15 stages, each driven from one, three and five nodes back behind its own header and footer, a tap inverter on every stage, the ring reset and the Schmitt trigger on stage 0's tap. Every bench simulates the drawn core's extraction. |
 | cnt8 | `spice/cnt8.sp` with `spice/tspc_tff.sp` | 8-bit TSPC ripple counter on the rising edges of `s`. |
 | rdbuf | `spice/rdbuf.sp` | Readout buffer with a full-level output for any frozen input, held while the ring runs and set to one state so that each reading resolves afresh. |
 | khogro_core | `spice/khogro_core.sp` | Instantiates the four blocks and 26 readout buffers. |
@@ -28,28 +28,27 @@ The calibration edges are launched inside the analog core and pass through the s
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/khogro.toml` on this machine on 2026-12-20 (70 minutes on 8 cores), on the schematics of every block, with the osc ring's wire loads estimated from the extraction of the drawn core (7 fF a node, `spice/osc_estimated.sp`). The drawn core itself is judged by `signoff run signoff/osc.toml` on its extraction, in the last rows. The model is not built yet. Rows that are not met stand in `signoff/pending`.
+Every bench of `signoff/khogro.toml` now simulates the drawn osc core from its extraction. The figures below come from three kinds of runs, named in the last column. "Extracted, taps doubled" is the present core, with the tap inverters at 0.6 um and 0.3 um, from `signoff sim` runs on 2026-12-21. "Extracted, first taps" is the drawn core before that change, from `signoff sim` runs of single benches on the same day. "Schematic, estimated loads" is the last whole `signoff run signoff/khogro.toml` of 2026-12-20 (70 minutes on 8 cores), on the schematic ring with 7 fF a node, for rows that have not run on the extraction yet. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
-| convert_2ns_tt, 2.000 ns conversions after calibration | within ±1.5 LSB | tt | -0.79 to +1.46 LSB over eight codes | convert bench, schematic |
-| convert_2ns | within ±1.5 LSB | ss | -2.04 to +2.33 LSB, not met | convert bench, schematic |
-| convert_2ns | within ±1.5 LSB | ff | -0.67 to +0.08 LSB | convert bench, schematic |
-| calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, schematic |
-| stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.9 ps, 26.8 ps, 12.5 ps | ring bench, schematic |
-| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 97.0 uA (pulse_gen 38.4, osc 44.4, cnt8 4.9, readout 9.4) | current bench, schematic |
-| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | no figure, the search found no step of the reading in its 16 ps interval, not met | hold bench, schematic |
-| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 12.0 nA | leakage bench, schematic |
-| paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -0.73 to +2.33 ps | paths bench, schematic |
-| boundary_reading_errors, review findings R5 and L2 | 0 | tt, ss, ff and 8 samples at tt | 0 at every corner and sample | boundary bench, schematic |
-| boundary_count_errors | 0 | tt, ss, ff and 8 samples at tt | 4 at tt, 34 at ss, 0 at ff, 16 at one sample, all in the train's first window, not met | boundary bench, schematic |
-| boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 19, 17 and 8, not met | boundary bench, schematic |
+| stage_delay, worst stage and edge, drawn core alone | at most 30 ps | ss -20 C, tt 27 C, ff 85 C | 29.7 ps, 18.1 ps, 12.8 ps | ring bench of `signoff/osc.toml`, extracted, taps doubled |
+| trigger_swing of the drawn core | at least 1.0 V | ss -20 C, tt 27 C, ff 85 C | 1.22 V, 1.28 V, 1.38 V | ring bench of `signoff/osc.toml`, extracted, taps doubled |
+| schmitt_hysteresis | at least 100 mV | tt, ss, ff and 8 samples at tt | 201, 257 and 164 mV, 169 mV worst sample | schmitt bench, extracted, taps doubled |
+| stage_delay, worst stage and edge | at most 30 ps | tt, ss at -20, 27, 85 C | 16.8 ps, 25.7 ps | ring bench, extracted, first taps |
+| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 104.5 uA (pulse_gen 39.8, osc 47.7, cnt8 7.4, readout 9.7), not met | current bench, extracted, first taps |
+| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | 0.000 LSB, within the search's 0.033 LSB | hold bench, extracted, first taps |
+| convert_2ns | within ±1.5 LSB | ss | -22.54 to +1.58 LSB, two codes a ring period low, not met | convert bench with the old step clock, extracted, first taps |
+| boundary_count_errors | 0 | tt, ss | 8 and 15 counts lost after restarts, not met | trains of the boundary bench run by hand, extracted, first taps |
+| boundary_coverage, phases frozen | at least 30 | tt, ss | 28 and 18, not met | trains of the boundary bench run by hand, extracted, first taps |
+| boundary_reading_errors, boundary_lag | 0, within ±7 raw steps | tt, ss | 0 readings off, lag offset 2 | trains of the boundary bench run by hand, extracted, first taps |
+| convert_2ns_tt, convert_2ns | within ±1.5 LSB | tt, ff | -0.79 to +1.46 LSB, -0.67 to +0.08 LSB | convert bench, schematic, estimated loads |
+| calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, schematic, estimated loads |
+| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 12.0 nA | leakage bench, schematic, estimated loads |
+| paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -0.73 to +2.33 ps | paths bench, schematic, estimated loads |
 | short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic |
-| boundary_lag | within ±7 raw steps | tt, ss, ff and 8 samples at tt | 0 at tt, -6 at ss, 0 at ff, 0 or +1 over the samples | boundary bench, schematic |
-| stage_delay of the drawn core alone | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.9 ps, 28.9 ps, 12.4 ps | ring bench, extracted layout |
-| trigger_swing of the drawn core | at least 1.0 V | tt, ss, ff at -20, 27, 85 C | 1.27 to 1.29 V, 1.17 to 1.21 V, 1.38 to 1.39 V | ring bench, extracted layout |
 
-With the estimated loads the ring runs at 16.0 ps a raw step at tt, 25.7 ps at ss and 10.9 ps at ff, all at 27 C, from the ring bench's periods. The drawn core is 69.5 by 17.7 um and carries 5.8 to 7.7 fF of wiring on each ring node.
+On the extraction with the first taps the ring runs at 13.8 ps a raw step at tt and 22.5 ps at ss, both at 27 C, from the ring bench's periods. The drawn core is 67.6 by 17.7 um.
 
 ## Tools
 
@@ -84,7 +83,7 @@ Each bench runs ngspice on one thread. The times below are the wall times of eac
 | pulse_gen, rdbuf, clear, settle, schmitt | every row's corners | 0.5 to 4 min |
 | ring of the drawn core | 3 corners at -20, 27 and 85 C | 6 to 9 min, with two runs side by side |
 
-The ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run at tt and ff. The convert and boundary benches force those steps only while `done` is low, through an XSPICE oscillator that drives nothing, and let the step grow to 50 ps while the ring is frozen, which cut the convert run from about 80 to 26 minutes of one core at tt. It is still over its budget of 20 minutes. `.ci/run` prints its elapsed time at the end.
+The ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run at tt and ff. The convert and boundary benches put a breakpoint every 3 ps while `en` is high and for 0.1 ns after it falls, through an XSPICE oscillator gated by `en` and a DAC bridge into a resistor, and let the step grow to 50 ps while the ring is frozen. `.ci/run` prints its elapsed time at the end.
 
 ## Open items
 

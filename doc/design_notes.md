@@ -55,6 +55,12 @@ Each note records a failure met while the converter was designed, its cause and 
 
 Each figure comes from `signoff sim signoff/khogro.toml current --corner tt` and `signoff sim signoff/khogro.toml ring --corner ss` on the schematic with estimated wire loads. The counter's keepers, added between the first cut and attempt 1, raised cnt8 from 3.2 uA to about 7 uA. At 1 ns windows the gate holds `en` high 143 ps longer than the input window (paths bench, tt), so the ring runs 13% longer than the interval, which costs about 6 uA.
 
+On the extracted core the same bench gives 104.5 uA (pulse_gen 39.8, osc 47.7, cnt8 7.4, rdbuf 9.7), from `signoff sim signoff/khogro.toml current --corner tt`. The extracted ring runs faster at tt than the schematic with estimated loads (a period of 414.6 ps against 481 ps, ring bench at tt and 27 C), so each 1 ns window holds more raw steps and more counter edges, while its charge per raw step fell from about 12.5 fC to 11.5 fC. A copy of the bench with a separate supply for each part of pulse_gen splits its 39.8 uA as follows. The en and en_b drivers take 20.0 uA, the split stage ahead of them 7.3 uA, the two multiplexers 3.3 uA, and the rest of the edge gate, the settle delay, the rearm and the toggle 9.2 uA together. The en and en_b lines carry 63 um of footer gates, 112 um of header gates and 75 fF of extracted wiring, so the drivers' current is almost all the charge of that load.
+
+**Restarts from a high trigger lost counts on the extracted core.** In the convert bench at ss, with the old step clock, two of the eight 2.000 ns codes came out a whole ring period low (-22.54 LSB). A copy of the deck with 5 ps steps lost two counts in 4 of its 9 windows, each one restarted with p0 and s high, and none in the windows restarted with s low. A restart bench of the extracted osc with its readout and counter (six 2.2 ns windows, 5 ps steps) lost counts on all 4 restarts from s high and on none of 2 from s low. At ss the trigger chain takes about as long to swing as p0 stays low, so in the running ring no node of the chain reaches its rail, and each pulse starts from the partial swing of the one before. At a fall of p0 in the running ring the trigger stood at 0.887 V and still rising, and the next inverter at 0.925 V and still falling. After a rest with s high every node starts at its rail instead, with the trigger settled at 1.078 V, and the rising tap pushed it to 1.168 V. The trigger then crossed mid-rail 327 to 329 ps after the fall of p0 instead of 272 to 300 ps, p0 rose again at 337 ps and pulled it back at 0.17 V, the next inverter peaked at 0.64 to 0.66 V, and s stayed at or above 0.84 V. Stage 0's gated rails were back at their levels within 100 ps of the restart, so they were not the cause. The tap inverter is now 0.6 um and 0.3 um wide in every stage, so that every node keeps the same load, and the trigger's long keeper NMOS is 1.5 um long instead of 3 um, which keeps the hysteresis above 160 mV at ff. In the restart bench on a copy of the extraction with these sizes, no count was lost at ss (19 rises), every first pulse reached the rails at tt and ss, and the ring's period at ss grew by 3.7% (673 to 698 ps). A narrow own supply for stage 0's tap lost 19 of 20 counts at ss, and a larger inverter after the trigger loaded the tap and lost 17 of 19, so neither was kept.
+
+**The hold search found no step at the wrap between the half periods.** At ff and 85 C on the extracted core, a map of the hold bench with a 5 ns gap read phase 14 for every second window from 0.970 to 0.994 ns. That is about 28 ps, or 2.6 raw steps of 10.6 ps, so the search's first interval of 16 ps could miss every step. The frozen edge spreads over about five nodes, and each node's level at the reading changes by only 8 to 16 mV for each picosecond of window. Even buffers read a node as changed above about 0.47 V, and odd buffers read it as changed below about 0.78 V. At the wrap, phase 14 therefore begins when p14 rises past 0.47 V at 0.968 ns and ends only when p0 falls below it at 0.996 ns, although p0 passes mid-rail 11 ps before p14 does. The hold bench now moves its first interval down or up, doubling the move each time and at most a fixed number of times, until the phase steps, and only then halves it. It reads every run at its end, because frozen nodes keep moving, and it tries windows beside a reading that is still between the rails. It also decodes the phase as the logic does, by the count of ones and the nearer half period, where it had taken the half from p0 alone. With these changes `signoff sim signoff/khogro.toml hold --corner ff --at temp=85` finds the step at 1.0105 ns after both gaps and gives a drift of 0.000 LSB, within its resolution of 0.033 LSB, in 8 transients.
+
 ## Counter
 
 **The counter's qn floated with its clock low.** Besides the retention hazard of review finding R6, it also made the operating point fail. A weak keeper of 2 um length now holds qn. A 1 um keeper slowed the first stage below 4.8 GHz at tt.
@@ -108,7 +114,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | pulse_gen | enable_skew | 5.14 ps, missed | 0.42 ps | 1.00 ps |
 | pulse_gen | short_window_linearity | 60.8 ps, missed | 4.2 ps | 14.9 ps, missed |
 | pulse_gen | settle_delay, window_linearity | met | met | met |
-| ring | stage_delay | 25.7 ps | 11.6 ps | see below |
+| ring | stage_delay | 25.7 ps | 11.6 ps | 16.5 ps |
 
 The readout buffer's miss is listed under "Open" with its cause. The enable skew at ss and -20 C is 0.14 ps over its limit, and the short-window error is the one listed under "Gate pulse". Both stand in `signoff/pending`.
 
@@ -123,13 +129,17 @@ The readout buffer's miss is listed under "Open" with its cause. The enable skew
 | 3 ps, 1e-3 | 333.708 ps | +0.13% | 233.846 ps | +0.26% | 170 s |
 | 5 ps, 1e-4 | 334.515 ps | +0.37% | 234.950 ps | +0.73% | |
 
-A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and a 100 ps maximum step at reltol 1e-3 left to the truncation error control (trtol 0.5 and 1) broke the ring, whose period came out as 678 and 826 ps at tt. The ring bench now takes 2 ps steps at reltol 1e-3. In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator that drives nothing puts an event every 2 ps while `done` is low, which forces the same 2 ps steps while the ring runs and the counter settles, and the step grows to 50 ps while the ring is frozen. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, which only tightens those steps.
+A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and a 100 ps maximum step at reltol 1e-3 left to the truncation error control (trtol 0.5 and 1) broke the ring, whose period came out as 678 and 826 ps at tt. The ring bench now takes 2 ps steps at reltol 1e-3.
 
-**The boundary bench froze the ring at 24 of 30 phases.** Its train advanced 2 raw steps a window instead of 0.9, because the window offset that sets the train came from one reading, which is whole raw steps (10.84 and 11.84 from two windows of the same length, against 11.94 in the train). The bench now takes the mean offset of four windows, each 4 ps longer than the one before.
+**The step clock of the convert and boundary benches forced no step.** In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator was meant to force 2 ps steps while `done` was low and let the step grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no analog breakpoint. In a copy of the convert deck at ss on the extracted core that saved every time point, the running ring took steps of 33 ps median and up to 50 ps over 6263 steps, and p0's period came out at 695.9 ps against 670.8 ps with 2 ps steps. In 8 ns of the boundary bench at tt the ring took about 19 ps steps, and its periods came out at 422.8 to 430.0 ps against 414.4 to 414.6 ps, so the advance of each window moved from window to window. Both benches now drive a resistor through a DAC bridge from an oscillator gated by en and held for 0.1 ns after en falls. Each edge of the bridge puts a breakpoint, so the steps are at most 3 ps while the ring runs. With edges 3 ps apart the boundary bench's window gave periods of 414.2 to 414.5 ps. The convert deck prints its largest step while en is high, and its post script refuses a step above 3.5 ps. An analog square source with 5 ps edges, tried first in the convert deck, stopped the ss run at 460.6 ns with a time step too small.
+
+**The boundary bench froze the ring at 24 of 30 phases.** Its train advanced 2 raw steps a window instead of 0.9, because the window offset that sets the train came from one reading, which is whole raw steps (10.84 and 11.84 from two windows of the same length, against 11.94 in the train). The bench then took the mean offset of four windows, each 4 ps longer than the one before. With it, the last sign-off run on the schematic froze the ring at 19, 17 and 8 of the 30 phases at tt, ss and ff. One chain of 35 windows reaches every phase only if its true advance lies within about 0.02 raw step below and 0.1 above its target of 0.9, and the offset that set it came from windows with a different spacing, decoded with the half period taken from p0 alone, on a ring whose steps were not forced. The bench now runs 15 segments, each from a ring reset, with a reading of the set state and three windows. The first window of segment s is 2 s raw steps longer than that of segment 0, and each later window ends 0.75 raw step further on, so every phase is frozen for any true advance from 0.5 to 1 raw step. A first run measures the offsets in two segments with the train's own spacing and decodes them with the logic's rule. On the extracted core this froze the ring at 28 phases at tt and 18 at ss, in trains run by hand in three parts with the deck's own code. At tt it missed phases 27 and 29, where single readings moved on by 2 and 3 raw steps. At ss the frozen windows of each segment did not advance, because the first run's frozen offset (8.85 raw steps) lay about 0.75 step above the train's own, and the readings fell almost only on even phases.
+
+**The first window of the boundary train gained 4 counts at tt, 16 at tt sample 6 and 34 at ss.** The bench started the counter from zero volts and took its reference reading 1 ns after the ring reset. In a rerun of the tt train on the schematic with 2 ps steps, stage 2 of the counter sat with q2 at 0.41 to 0.45 V and qn2 at 0.58 to 0.60 V from 1 ns until its clock first rose at 5.5 ns. With the bench's own steps it flipped high between 3.0 and 4.0 ns, after the reference at 3 ns had read it as low. The reference therefore read 138 where the counter settled at 142, and the first conversion came out 4 counts high, although the counter counted its window correctly (142 to 144). The other gains are the weights of single bits (16 for bit 4, and 2 and 32 for bits 1 and 5 at ss). The bench now sets the start state of every counter stage, as the counter benches do.
 
 ## Layout
 
-The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core is 69.5 by 17.7 um (1229 um²). layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
+The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core was 69.5 by 17.7 um (1229 um²). With the tap inverters doubled and the trigger's keeper shortened (see "Ring and readout"), it is 67.6 by 17.7 um (1195 um²), and `signoff run signoff/osc.toml --only drc,lvs` passes DRC and LVS. The ring bench on that extraction (`signoff sim signoff/osc.toml ring`) gives a worst stage of 29.7 ps at ss and -20 C, 18.1 ps at tt and 27 C and 12.8 ps at ff and 85 C, with trigger swings of 1.22, 1.28 and 1.38 V. The tables below were measured on the core before that change. layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
 
 The osc configuration (`signoff run signoff/osc.toml -j 2`) passes on this layout: DRC finds no violation, LVS matches 193 devices and 21 ports against the schematic without wire loads, and LVS refuses the planted layout fault. The extraction carries 5.8 to 7.7 fF on each ring node (229 fF of wiring in all). The ring bench on the extracted ring gives these stage delays, the worst stage and edge and the mean (period over 30), without mismatch.
 
@@ -200,11 +210,9 @@ The picture doc/osc_layout.png is drawn from build/layout/osc.gds by `klayout -z
 
 ## Open
 
-**The hold search found one phase over 31 ps of window at ff and 85 C.** In the hold bench at ff and 85 C, on the schematic with estimated wire loads, the reading stayed at phase 14 for every window from 1.000 to 1.016 ns after a 5 ns gap, so the search stopped with no step inside its interval. A run with the interval widened to 32 ps by hand read phase 14 up to 1.031 ns and then showed p0 still moving in the last nanosecond of the gap. At phase 14 p0 is the node in its falling edge, so the freeze catches it mid-edge. Its movement after the freeze is not explained yet, and the row `hold_drift` has no figure until it is.
-
-**The whole-circuit benches do not simulate the drawn core yet.** The first extraction of the compact core carried 10.3 fF on stage 0's tap and 9.4 fF on the trigger's output, and s did not follow the ring (see "Layout"). The whole-circuit sign-off run then in hand moved to spice/osc_estimated.sp, the schematic ring with 7 fF on each node from the extraction, and the trigger was redrawn after it. Every figure of signoff/khogro.toml therefore comes from that schematic with estimated loads, and the drawn core is judged by its own configuration, signoff/osc.toml, with rows `stage_delay` and `trigger_swing`. The next step is to give osc its layout key in signoff/khogro.toml again and rerun every bench on the extraction.
+**p0 moves after the freeze, because the Schmitt trigger's latch drains stage 0's gated rails through the tap inverter.** In a hold run at ff and 85 C with a 25 ns gap and a 0.990 ns window, p0 shared its charge with stage 0's gated low rail, which rose from 0.08 V to 0.64 V within 0.2 ns, and p0 then fell 70 mV in the last nanosecond while every other node moved 24 mV or less. The latch held the tap at 0.15 V with p0 0.40 V above it, and stage 0's gated high rail fell from 1.37 V to 0.93 V. During the gap, with the tap held high, p0 rose 368 mV between 5 and 24.5 ns, against at most 52 mV on any other node. In a copy of the extraction with stage 0's tap on gated rails of its own (a 0.6 um header on en_b and a 0.3 um footer on en), p0 moved 39 mV during the gap and 20 mV in the last nanosecond after the freeze, and the hold search gave -0.033 LSB. The drift row is met without that change. In the restart bench the same own supply lost edges that began 13 to 67 ps before a freeze, because its small rails collapse at once, so the tap stays on stage 0's rails. With the doubled taps, the restart bench at ff still counted 1 or 2 extra periods, from p0 drifting by up to 0.78 V in a 10 ns freeze, and one low p0 drifted above the trigger's rising threshold. Turning the latch's feedback off while the ring is frozen held p0 within 0.08 V, but let the trigger fall from high during a 10 ns freeze in the Schmitt bench at ff. The drift while frozen needs a way to keep the trigger regenerative without holding stage 0's rails, which is not found yet.
 
 **The readout buffer resolves slowly at its threshold at ss and -20 C.** In the rdbuf bench at ss and -20 C, a frozen input at the upper threshold (0.567 V) flipped the output 1.9 ns after the level was applied, so the sample at the end of the 2 ns step read 0.50 V from a rail against the 0.1 V of row `readout_level`. At ff and 85 C, at 1.32 V and at 1.08 V, the row is met. A ring node frozen that close to the threshold is read late in the settle window, and the decode then sees a bubble.
 
 
-**A start 5 ns after the previous stop opens late at ss.** In a window bench at ss, a start that came 5 ns after the previous stop opened en 900 ps after it instead of 790 ps, because the gate re-arms only when `done` rises, 3.9 ns after en falls at ss (pulse_gen bench). At 50 MHz a 15 ns interval leaves 5 ns until the next start, so intervals from about 15 ns up, which the plan converts at full rate up to 17 ns, open late at ss. The settle delay would have to be at most about 1.9 ns at ss and at least 1.5 ns at ff, which the present delay chain cannot give, because its delay changes by a factor of 2.4 from ff (1.66 ns) to ss (3.92 ns).
+**A start 5 ns after the previous stop opens late at ss.** In a window bench at ss, a start that came 5 ns after the previous stop opened en 900 ps after it instead of 790 ps, because the gate re-arms only when `done` rises, 3.9 ns after en falls at ss (pulse_gen bench). At 50 MHz a 15 ns interval leaves 5 ns until the next start, so intervals from about 15 ns up, which the plan converts at full rate up to 17 ns, open late at ss. The settle delay would have to be at most about 1.9 ns at ss and at least 1.5 ns at ff, which the present delay chain cannot give, because its delay changes by a factor of 2.4 from ff (1.66 ns) to ss (3.92 ns). An RC stage of a 64 um poly resistor (rppd) and a 7 by 7 um MIM capacitor in place of the chain, tried in copies of the pulse_gen bench, gave 1.75 ns at ff, 2.41 ns at tt and 3.63 ns at ss. The resistor and capacitor corners alone move by 1.5 times, and the gates of the rearm loop add the rest. Charging the capacitor once a window also raised the pulse_gen bench's current by 1.9 uA at tt, so the chain was kept.
