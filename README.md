@@ -39,9 +39,10 @@ Every bench of `signoff/khogro.toml` now simulates the drawn osc core from its e
 | supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 104.5 uA (pulse_gen 39.8, osc 47.7, cnt8 7.4, readout 9.7), not met | current bench, extracted, first taps |
 | hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | 0.000 LSB, within the search's 0.033 LSB | hold bench, extracted, first taps |
 | convert_2ns | within ±1.5 LSB | ss | -22.54 to +1.58 LSB, two codes a ring period low, not met | convert bench with the old step clock, extracted, first taps |
-| boundary_count_errors | 0 | tt, ss | 8 and 15 counts lost after restarts, not met | trains of the boundary bench run by hand, extracted, first taps |
-| boundary_coverage, phases frozen | at least 30 | tt, ss | 28 and 18, not met | trains of the boundary bench run by hand, extracted, first taps |
-| boundary_reading_errors, boundary_lag | 0, within ±7 raw steps | tt, ss | 0 readings off, lag offset 2 | trains of the boundary bench run by hand, extracted, first taps |
+| boundary_count_errors | 0 | tt | 8 counts lost after restarts over 45 conversions, not met | boundary bench, extracted, first taps |
+| boundary_coverage, phases frozen | at least 30 | tt | 29, not met | boundary bench, extracted, first taps |
+| boundary_reading_errors, boundary_lag | 0, within ±7 raw steps | tt | 0 readings off, lag offset 2 | boundary bench, extracted, first taps |
+| boundary_count_errors, boundary_coverage | 0, at least 30 | ss | 15 counts lost, 18 phases, not met | trains of the boundary bench run by hand in three parts, extracted, first taps |
 | convert_2ns_tt, convert_2ns | within ±1.5 LSB | tt, ff | -0.79 to +1.46 LSB, -0.67 to +0.08 LSB | convert bench, schematic, estimated loads |
 | calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, schematic, estimated loads |
 | ring_leakage (stretch) | at most 20 nA | tt, 85 C | 12.0 nA | leakage bench, schematic, estimated loads |
@@ -68,14 +69,14 @@ Run the tests, as `.ci/run` does:
 
 ## CPU time
 
-Each bench runs ngspice on one thread. The times below are the wall times of each run in that sign-off run, with eight runs side by side on 8 cores, so one run alone takes about two thirds of them.
+Each bench runs ngspice on one thread. The times below are wall times of single runs with seven or eight runs side by side on 8 cores, so one run alone takes about two thirds of them. The convert and boundary benches were timed with the 3 ps step clock on the extracted core, and the others in the last whole sign-off run on the schematic with estimated loads.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| convert | tt, ss, ff | 32 to 46 min |
-| boundary | tt, ss, ff and 8 samples at tt | about 21 min |
-| hold | ff at 85 C, a search of several transients | 13 min when it stops after 7 transients |
-| current | tt | 13 min |
+| convert | tt, ss, ff | over 90 min at tt, where `signoff sim` stopped it at the bench's old time-out (the time-out is now 240 min) |
+| boundary | tt, ss, ff and 8 samples at tt | 58 min at tt |
+| hold | ff at 85 C, a search of several transients | 16 min for 8 transients, on the extracted core |
+| current | tt | 10 to 13 min |
 | ring | 3 corners at -20, 27 and 85 C | 4 to 6 min |
 | counter, counter_rest | tt, ss, ff | 3 to 11 min |
 | leakage | tt at 85 C | 4 min |
