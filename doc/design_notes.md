@@ -133,7 +133,7 @@ A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and
 
 **The step clock of the convert and boundary benches forced no step.** In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator was meant to force 2 ps steps while `done` was low and let the step grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no analog breakpoint. In a copy of the convert deck at ss on the extracted core that saved every time point, the running ring took steps of 33 ps median and up to 50 ps over 6263 steps, and p0's period came out at 695.9 ps against 670.8 ps with 2 ps steps. In 8 ns of the boundary bench at tt the ring took about 19 ps steps, and its periods came out at 422.8 to 430.0 ps against 414.4 to 414.6 ps, so the advance of each window moved from window to window. Both benches now drive a resistor through a DAC bridge from an oscillator gated by en and held for 0.1 ns after en falls. Each edge of the bridge puts a breakpoint, so the steps are at most 3 ps while the ring runs. With edges 3 ps apart the boundary bench's window gave periods of 414.2 to 414.5 ps. The convert deck prints its largest step while en is high, and its post script refuses a step above 3.5 ps. An analog square source with 5 ps edges, tried first in the convert deck, stopped the ss run at 460.6 ns with a time step too small.
 
-**Forced 3 ps steps made the whole-circuit benches slow.** With the step clock above, a convert run at tt on the extracted core had not finished after 90 minutes (`signoff sim signoff/khogro.toml convert --corner tt`, with seven other runs beside it), against 26 minutes with the oscillator that forced nothing. The calibration alone runs the ring for 160 ns, four windows of 20 ns and two of 40 ns. A boundary run at tt took 58 minutes. The convert bench's time-out is now 240 minutes, and the whole CI run is over its limit until a cheaper way to hold the running ring's steps is found. Wider spacing does not help. In copies of the osc configuration's ring deck on the extraction at tt with a 50 ps maximum step, breakpoints every 3 ps and every 6 ps both gave 26282 time points in 36 ns (1.37 ps on average) and a period of 470.69 ps, against 470.85 ps with a 2 ps maximum step, so the running ring's own truncation error sets those steps once XSPICE devices lower trtol to 1. A sine source into a capacitor, which bounds the step through the truncation error without breakpoints, ran slower than the bridge in the same deck and was stopped.
+**Forced 3 ps steps made the whole-circuit benches slow.** With the step clock above, a convert run at tt on the extracted core had not finished after 90 minutes (`signoff sim signoff/khogro.toml convert --corner tt`, with seven other runs beside it), against 26 minutes with the oscillator that forced nothing. The calibration alone runs the ring for 160 ns, four windows of 20 ns and two of 40 ns. A boundary run at tt took 58 minutes. The convert bench's time-out is now 240 minutes, and the whole CI run is over its limit until a cheaper way to hold the running ring's steps is found. Wider spacing does not help. In copies of the osc configuration's ring deck on the extraction at tt with a 50 ps maximum step, breakpoints every 3 ps and every 6 ps both gave 26282 time points in 36 ns (1.37 ps on average) and a period of 470.69 ps, against 470.85 ps with a 2 ps maximum step, so in that deck the breakpoints did not set the steps. Why the convert deck with the old clock took steps of 33 ps where this deck takes 1.4 ps is not measured yet. A sine source into a capacitor, which bounds the step through the truncation error without breakpoints, ran slower than the bridge in the same deck and was stopped.
 
 **The boundary bench froze the ring at 24 of 30 phases.** Its train advanced 2 raw steps a window instead of 0.9, because the window offset that sets the train came from one reading, which is whole raw steps (10.84 and 11.84 from two windows of the same length, against 11.94 in the train). The bench then took the mean offset of four windows, each 4 ps longer than the one before. With it, the last sign-off run on the schematic froze the ring at 19, 17 and 8 of the 30 phases at tt, ss and ff. One chain of 35 windows reaches every phase only if its true advance lies within about 0.02 raw step below and 0.1 above its target of 0.9, and the offset that set it came from windows with a different spacing, decoded with the half period taken from p0 alone, on a ring whose steps were not forced. The bench now runs 15 segments, each from a ring reset, with a reading of the set state and three windows. The first window of segment s is 2 s raw steps longer than that of segment 0, and each later window ends 0.75 raw step further on, so every phase is frozen for any true advance from 0.5 to 1 raw step. A first run measures the offsets in two segments with the train's own spacing and decodes them with the logic's rule. On the extracted core this froze the ring at 28 phases at tt and 18 at ss, in trains run by hand in three parts with the deck's own code. At tt it missed phases 27 and 29, where single readings moved on by 2 and 3 raw steps. At ss the frozen windows of each segment did not advance, because the first run's frozen offset (8.85 raw steps) lay about 0.75 step above the train's own, and the readings fell almost only on even phases.
 
