@@ -28,16 +28,16 @@ The calibration edges are launched inside the analog core and pass through the s
 
 ## Results
 
-Every bench of `signoff/khogro.toml` now simulates the drawn osc core from its extraction. The figures below come from three kinds of runs, named in the last column. "Extracted, taps doubled" is the present core, with the tap inverters at 0.6 um and 0.3 um, from `signoff sim` runs on 2026-12-21. "Extracted, first taps" is the drawn core before that change, from `signoff sim` runs of single benches on the same day. "Schematic, estimated loads" is the last whole `signoff run signoff/khogro.toml` of 2026-12-20 (70 minutes on 8 cores), on the schematic ring with 7 fF a node, for rows that have not run on the extraction yet. The model is not built yet. Rows that are not met stand in `signoff/pending`.
+Every bench of `signoff/khogro.toml` now simulates the drawn osc core from its extraction. The figures below come from three kinds of runs, named in the last column. "Extracted, taps doubled" is the present core, with the tap inverters at 0.6 um and 0.3 um, from `signoff sim` runs on 2026-12-21 or, where it says so, from benches that had finished in the `.ci/run` of that commit on a clean clone, whose whole run was still going. "Extracted, first taps" is the drawn core before that change, from `signoff sim` runs of single benches on the same day. "Schematic, estimated loads" is the last whole `signoff run signoff/khogro.toml` of 2026-12-20 (70 minutes on 8 cores), on the schematic ring with 7 fF a node, for rows that have not run on the extraction yet. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
 | stage_delay, worst stage and edge, drawn core alone | at most 30 ps | ss -20 C, tt 27 C, ff 85 C | 29.7 ps, 18.1 ps, 12.8 ps | ring bench of `signoff/osc.toml`, extracted, taps doubled |
 | trigger_swing of the drawn core | at least 1.0 V | ss -20 C, tt 27 C, ff 85 C | 1.22 V, 1.28 V, 1.38 V | ring bench of `signoff/osc.toml`, extracted, taps doubled |
+| stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.5 ps, 26.7 ps, 12.0 ps | ring bench, extracted, taps doubled, in the CI run |
+| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 104.7 uA (pulse_gen 39.8, osc 48.3, cnt8 5.7, readout 11.0), not met | current bench, extracted, taps doubled, in the CI run |
+| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | -0.033 LSB, one step of the search's 1 ps resolution | hold bench, extracted, taps doubled, in the CI run |
 | schmitt_hysteresis | at least 100 mV | tt, ss, ff and 8 samples at tt | 201, 257 and 164 mV, 169 mV worst sample | schmitt bench, extracted, taps doubled |
-| stage_delay, worst stage and edge | at most 30 ps | tt, ss at -20, 27, 85 C | 16.8 ps, 25.7 ps | ring bench, extracted, first taps |
-| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 104.5 uA (pulse_gen 39.8, osc 47.7, cnt8 7.4, readout 9.7), not met | current bench, extracted, first taps |
-| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | 0.000 LSB, within the search's 0.033 LSB | hold bench, extracted, first taps |
 | convert_2ns | within ±1.5 LSB | ss | -22.54 to +1.58 LSB, two codes a ring period low, not met | convert bench with the old step clock, extracted, first taps |
 | boundary_count_errors | 0 | tt | 8 counts lost after restarts over 45 conversions, not met | boundary bench, extracted, first taps |
 | boundary_coverage, phases frozen | at least 30 | tt | 29, not met | boundary bench, extracted, first taps |
@@ -49,7 +49,7 @@ Every bench of `signoff/khogro.toml` now simulates the drawn osc core from its e
 | paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -0.73 to +2.33 ps | paths bench, schematic, estimated loads |
 | short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic |
 
-On the extraction with the first taps the ring runs at 13.8 ps a raw step at tt and 22.5 ps at ss, both at 27 C, from the ring bench's periods. The drawn core is 67.6 by 17.7 um.
+With the doubled taps the ring runs at 14.3 ps a raw step at tt, 23.3 ps at ss and 9.7 ps at ff, all at 27 C, from the ring bench's periods in the CI run (13.8 ps and 22.5 ps at tt and ss with the first taps). The drawn core is 67.6 by 17.7 um.
 
 ## Tools
 
