@@ -4,22 +4,7 @@
 # Like the bench, the train starts from the set state, and each window is set to end 0.9 raw step later
 # in the period than the last, after the window offset.
 
-# Write the ring nodes for a phase, 0 just after p0 rises
-proc nodes {phase} {
-    set thermometer 0
-    if {$phase <= 14} {
-        for {set i 0} {$i <= $phase} {incr i} { set thermometer [expr {$thermometer | (1 << $i)}] }
-    } else {
-        for {set i [expr {$phase - 14}]} {$i <= 14} {incr i} { set thermometer [expr {$thermometer | (1 << $i)}] }
-    }
-    return [expr {$thermometer ^ 0x2aaa}]
-}
-
-proc bits {value width} {
-    set out {}
-    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} { lappend out [expr {($value >> $i) & 1}] }
-    return $out
-}
+source [file join [file dirname [info script]] boundary_nodes.tcl]
 
 # Model the readings of an ideal ring whose count changes at phase L
 # faults is a list of {segment window kind amount}: kind lost or gained shifts the count from that
