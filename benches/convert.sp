@@ -80,30 +80,19 @@ Xcal_sel_buffer cal_sel cal_sel_logic VDD 0 sg13g2_buf_2
 Xcal_start_buffer cal_start_d cal_start_logic VDD 0 sg13g2_buf_2
 Xcal_stop_buffer cal_stop_d cal_stop_logic VDD 0 sg13g2_buf_2
 
-* time step clock
-* Each edge of the bridge below puts an analog breakpoint, so the steps are at most 3 ps while en is high, and
-* grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no breakpoint, and left the
-* running ring at steps of 33 ps median and up to 50 ps, with its period 4% long at ss.
-Astep_sense [xcore.en] [step_enable] step_sense_model
-.model step_sense_model adc_bridge(in_low=0.05 in_high=0.1 rise_delay=1e-15 fall_delay=1e-15)
-Astep_hold step_enable step_gate step_hold_model
-.model step_hold_model d_buffer(rise_delay=1e-15 fall_delay=0.1e-9 input_load=1e-15)
-Astep_clock VDD step_clock step_clock_model
-.model step_clock_model d_osc(cntl_array=[0 2] freq_array=[8.333e10 8.333e10]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)
-Astep_and [step_clock step_gate] step_pulse step_and_model
-.model step_and_model d_and(rise_delay=1e-15 fall_delay=1e-15 input_load=1e-15)
-Astep_bridge [step_pulse] [step_node] step_bridge_model
-.model step_bridge_model dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=3e-12 t_fall=3e-12)
-Rstep step_node 0 1k
-
 .control
 set num_threads=1
 save v(VDD) v(xcore.en) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-* Relax reltol to 1e-3, because with steps of 3 ps or less it holds the ring's period within 0.1% of a 1 ps run at reltol 1e-4 (ring bench at tt and ff) and each step then takes fewer iterations.
-option reltol=1e-3
-tran 1p 645n 0 50p uic
+* Let the truncation error set the steps, with chgtol at 1e-16 C
+* The default chgtol of 1e-14 C is larger than any charge on a ring node, so the error control saw nothing and
+* left the running ring at 33 ps steps. At 1e-16 C with the trapezoidal rule and trtol 3, the ring's period is
+* within 0.15% of a 0.5 ps run at every corner, the cheapest setting tried that keeps it under 0.2%.
+* Set xtrtol as well, because ngspice lowers trtol to 1 in a circuit with XSPICE devices.
+set xtrtol=3
+option reltol=1e-3 chgtol=1e-16 trtol=3 method=trap
+* Allow 200 ps steps while the ring is frozen, because the error control shortens them wherever a node moves
+tran 1p 645n 0 200p uic
 
 * calibration time from reset release
 let vhalf = v(VDD)[0] / 2
@@ -116,7 +105,7 @@ echo cal_time_ns = $&cal_time
 let vsupply = v(VDD)[0]
 echo code_setup vdd $&vsupply interval_ps $&interval_ps
 
-* Report the largest time step while en is high, so that a step clock that forces nothing fails in the post script
+* Report the largest time step while en is high, so that a run whose error control saw nothing fails in the post script
 let points = length(time)
 let running = v(xcore.en)[0,points-2] gt vhalf
 let ring_step = vecmax((time[1,points-1] - time[0,points-2]) * running) * 1e12

@@ -57,9 +57,11 @@ Xcount s q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cnt8
 set num_threads=1
 save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) i(vosc)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-* Take 2 ps steps at reltol 1e-3, which hold the period within 0.1% of a 1 ps run at reltol 1e-4 at tt and ff, where 5 ps steps were 0.4% and 0.7% long.
-option reltol=1e-3
-tran 1p 16n 0 2p uic
+* Let the truncation error set the steps, with chgtol at 1e-16 C so that it sees the ring's charges
+* With the trapezoidal rule and trtol 3 the period is within 0.15% of a 0.5 ps run at tt, ss and ff, in 40%
+* of the time points of 2 ps steps.
+option reltol=1e-3 chgtol=1e-16 trtol=3 method=trap
+tran 1p 16n 0 50p uic
 let vh = vdd_c / 2
 
 * Skip ten periods after the start

@@ -31,7 +31,8 @@ harness::fails short_sample_line {
     codes::decode $broken [lindex [codes::setup $broken] 0]
 }
 harness::fails missing_log {codes::read_log [file join $cases convert_absent.log]}
-harness::fails step_twice_forced {codes::step [codes::read_log [file join $cases convert_step_6ps.log]]}
+harness::near step_under_limit [codes::step [codes::read_log [file join $cases convert_step_12ps.log]]] 12.0 1e-9
+harness::fails step_of_blind_control {codes::step [codes::read_log [file join $cases convert_step_40ps.log]]}
 harness::fails missing_step {codes::step [codes::read_log [file join $cases convert_no_step.log]]}
 harness::fails garbled_step {codes::step [codes::read_log [file join $cases convert_garbled_step.log]]}
 
@@ -51,7 +52,7 @@ set printed [regexp -all -line {^error_lsb = -?[0-9.]+$} $output]
 harness::verdict post_prints_errors [expr {$status == 0 && $printed == 3 && [string match "*conversions = 3*" $output]}] "status $status, $printed errors: $output"
 lassign [run_post [file join $cases convert_mid_rail.log]] status output
 harness::verdict post_fails_on_mid_rail [expr {$status != 0 && [string match "*between the rails*" $output]}] "status $status: $output"
-lassign [run_post [file join $cases convert_step_6ps.log]] status output
+lassign [run_post [file join $cases convert_step_40ps.log]] status output
 harness::verdict post_fails_on_coarse_step [expr {$status != 0 && [string match "*time step*" $output]}] "status $status: $output"
 
 harness::finish

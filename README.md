@@ -69,22 +69,23 @@ Run the tests, as `.ci/run` does:
 
 ## CPU time
 
-Each bench runs ngspice on one thread. The times below are wall times of single runs with seven or eight runs side by side on 8 cores, so one run alone takes about two thirds of them. The convert and boundary benches were timed with the 3 ps step clock on the extracted core, and the others in the last whole sign-off run on the schematic with estimated loads.
+Each bench runs ngspice on one thread. The times below are wall times of single runs with six to eight runs side by side on 8 cores. The convert and boundary times come from `signoff sim` runs on the extracted core at trtol 2 on 2026-12-21, and the others from the clean-clone CI run of 2026-12-21 or, where it says so, from the last whole sign-off run on the schematic.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| convert | tt, ss, ff | over 90 min at tt, where `signoff sim` stopped it at the bench's old time-out (the time-out is now 240 min) |
-| boundary | tt, ss, ff and 8 samples at tt | 58 min at tt |
-| hold | ff at 85 C, a search of several transients | 16 min for 8 transients, on the extracted core |
-| current | tt | 10 to 13 min |
-| ring | 3 corners at -20, 27 and 85 C | 4 to 6 min |
-| counter, counter_rest | tt, ss, ff | 3 to 11 min |
+| convert | tt, ss, ff | 63, 45 and 81 min at tt, ss and ff, at trtol 2 and a 50 ps maximum step |
+| boundary | tt, ss, ff | 54, 46 and 59 min, at trtol 2 and a 50 ps maximum step |
+| boundary_near | 8 samples at tt | not timed yet, a train of 8 segments against the boundary bench's 15 |
+| current | tt | 13 min |
+| counter | tt, ss, ff | 9, 12 and 7 min |
+| ring | 3 corners at -20, 27 and 85 C | 5 min at 2 ps steps, 1 min at ss with the error control |
+| hold | ff at 85 C, a search of several transients | 16 min for 8 transients |
 | leakage | tt at 85 C | 4 min |
-| paths | tt, 8 mismatch samples | about 3 min a sample |
-| pulse_gen, rdbuf, clear, settle, schmitt | every row's corners | 0.5 to 4 min |
-| ring of the drawn core | 3 corners at -20, 27 and 85 C | 6 to 9 min, with two runs side by side |
+| counter_rest, pulse_gen, rdbuf | tt, ss, ff | 2 to 3 min |
+| paths | tt, 8 mismatch samples | about 2 min a sample |
+| clear, settle, schmitt, idle_ring | every row's corners | 0.5 to 4 min, on the schematic |
 
-The ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run at tt and ff. The convert and boundary benches put a breakpoint every 3 ps while `en` is high and for 0.1 ns after it falls, through an XSPICE oscillator gated by `en` and a DAC bridge into a resistor, and let the step grow to 50 ps while the ring is frozen. `.ci/run` prints its elapsed time at the end.
+The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16, trtol 3 and the trapezoidal rule. That holds the ring's period within 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps, which the control takes only while the ring is frozen. `.ci/run` prints the number of cores and its elapsed time at the end.
 
 ## Open items
 

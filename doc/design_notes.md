@@ -133,7 +133,26 @@ A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and
 
 **The step clock of the convert and boundary benches forced no step.** In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator was meant to force 2 ps steps while `done` was low and let the step grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no analog breakpoint. In a copy of the convert deck at ss on the extracted core that saved every time point, the running ring took steps of 33 ps median and up to 50 ps over 6263 steps, and p0's period came out at 695.9 ps against 670.8 ps with 2 ps steps. In 8 ns of the boundary bench at tt the ring took about 19 ps steps, and its periods came out at 422.8 to 430.0 ps against 414.4 to 414.6 ps, so the advance of each window moved from window to window. Both benches now drive a resistor through a DAC bridge from an oscillator gated by en and held for 0.1 ns after en falls. Each edge of the bridge puts a breakpoint, so the steps are at most 3 ps while the ring runs. With edges 3 ps apart the boundary bench's window gave periods of 414.2 to 414.5 ps. The convert deck prints its largest step while en is high, and its post script refuses a step above 3.5 ps. An analog square source with 5 ps edges, tried first in the convert deck, stopped the ss run at 460.6 ns with a time step too small.
 
-**Forced 3 ps steps made the whole-circuit benches slow.** With the step clock above, a convert run at tt on the extracted core had not finished after 90 minutes (`signoff sim signoff/khogro.toml convert --corner tt`, with seven other runs beside it), against 26 minutes with the oscillator that forced nothing. The calibration alone runs the ring for 160 ns, four windows of 20 ns and two of 40 ns. A boundary run at tt took 58 minutes. The convert bench's time-out is now 240 minutes, and the whole CI run is over its limit until a cheaper way to hold the running ring's steps is found. Wider spacing does not help. In copies of the osc configuration's ring deck on the extraction at tt with a 50 ps maximum step, breakpoints every 3 ps and every 6 ps both gave 26282 time points in 36 ns (1.37 ps on average) and a period of 470.69 ps, against 470.85 ps with a 2 ps maximum step, so in that deck the breakpoints did not set the steps. Why the convert deck with the old clock took steps of 33 ps where this deck takes 1.4 ps is not measured yet. A sine source into a capacitor, which bounds the step through the truncation error without breakpoints, ran slower than the bridge in the same deck and was stopped.
+**Forced 3 ps steps made the whole-circuit benches slow.** With the step clock above, a convert run at tt on the extracted core had not finished after 90 minutes (`signoff sim signoff/khogro.toml convert --corner tt`, with seven other runs beside it), against 26 minutes with the oscillator that forced nothing, and a boundary run at tt took 58 minutes. The calibration alone runs the ring for 160 ns. In the first 85 ns of the convert deck at tt, which hold one 20 ns window, the breakpoints 3 ps apart gave 17030 time points and 50082 iterations in 920 s. ngspice restarts at first order after every breakpoint, with a step of a tenth of the breakpoint spacing. Nearly all of the time (836 of 920 s) went into loading its devices, about 1200 PSP transistors, so the cost follows the iterations.
+
+**The truncation error control saw nothing at the default chgtol.** The error control takes the larger of a charge tolerance and a current tolerance, and the default chgtol of 1e-14 C is larger than the charge on any ring node, so a run left to it took 370 points in 16 ns of ring and came out 9.4% slow. With chgtol at 1e-16 C the control follows the ring. Copies of the ring bench's deck on the extraction, 16 ns at tt and ff and 20 ns at ss, each with a 50 ps maximum step where not given, compare as follows.
+
+| Step control | Period at tt | Points | Iterations | Period at ss | Period at ff |
+|---|---|---|---|---|---|
+| 0.5 ps maximum, reltol 1e-4 | 430.213 ps | 32043 | 93675 | 697.486 ps | 281.904 ps |
+| 2 ps maximum, reltol 1e-3 | +0.04% | 8035 | 23522 | +0.01% | |
+| default chgtol, gear, trtol 7 | +9.4% | 370 | 2502 | | |
+| chgtol 1e-16, gear, trtol 7 | +0.46% | 3102 | 11422 | | |
+| chgtol 1e-16, gear, trtol 1 | +0.10% | 6880 | 21698 | | |
+| chgtol 1e-16, gear, trtol 2 | +0.16% | 5382 | 17985 | | |
+| chgtol 1e-16, trapezoidal, trtol 1 | +0.05% | 4722 | 15769 | | |
+| chgtol 1e-16, trapezoidal, trtol 2 | +0.09% | 3565 | 12420 | +0.08% | +0.10% |
+| chgtol 1e-16, trapezoidal, trtol 3 | +0.13% | 3019 | 10851 | +0.12% | +0.14% |
+| chgtol 1e-16, trapezoidal, trtol 4 | +0.17% | 2590 | 9575 | | |
+
+The convert, boundary and ring benches now run at reltol 1e-3, chgtol 1e-16, trtol 3 and the trapezoidal rule, with no step clock, the cheapest setting tried that holds the period within 0.2%. The convert and boundary benches allow 200 ps steps, which the error control takes only while the ring is frozen and the rest of the core has settled. ngspice lowers trtol to 1 in any circuit with XSPICE devices, so the decks also set `xtrtol`. In the first 85 ns of the convert deck at tt this took 6636 points and 21904 iterations in 321 s, against 7710 points and 24867 iterations in 380 s at trtol 2, and the largest step while en was high was 10.7 ps. The convert post script refuses a largest step above 25 ps, which a run left blind would exceed.
+
+**Each boundary reading costs about 700 time points, mostly after the freeze.** The first 68 ns of the boundary bench at tt (two segments and eight readings, trtol 2, 50 ps maximum step) took 5807 points. The 11 ns with the ring running took 2048 points and the 57 ns with it frozen 3758, most of them at 5 to 10 ps in the 3 to 4 ns after each freeze, until done rises 3.3 ns after the stop. With trtol 3 and a 200 ps maximum step the same run took 4518 points in 334 s against 5807 in 386 s. The whole bench took 46 to 59 minutes at ss, tt and ff with six runs beside it, so its eight mismatch samples now run a train of 8 segments around L (`benches/boundary_near.sp`) instead of 15.
 
 **The boundary bench froze the ring at 24 of 30 phases.** Its train advanced 2 raw steps a window instead of 0.9, because the window offset that sets the train came from one reading, which is whole raw steps (10.84 and 11.84 from two windows of the same length, against 11.94 in the train). The bench then took the mean offset of four windows, each 4 ps longer than the one before. With it, the last sign-off run on the schematic froze the ring at 19, 17 and 8 of the 30 phases at tt, ss and ff. One chain of 35 windows reaches every phase only if its true advance lies within about 0.02 raw step below and 0.1 above its target of 0.9, and the offset that set it came from windows with a different spacing, decoded with the half period taken from p0 alone, on a ring whose steps were not forced. The bench now runs 15 segments, each from a ring reset, with a reading of the set state and three windows. The first window of segment s is 2 s raw steps longer than that of segment 0, and each later window ends 0.75 raw step further on, so every phase is frozen for any true advance from 0.5 to 1 raw step. A first run measures the offsets in two segments with the train's own spacing and decodes them with the logic's rule. On the extracted core this froze the ring at 28 phases at tt and 18 at ss, in trains run by hand in three parts with the deck's own code. At tt it missed phases 27 and 29, where single readings moved on by 2 and 3 raw steps. At ss the frozen windows of each segment did not advance, because the first run's frozen offset (8.85 raw steps) lay about 0.75 step above the train's own, and the readings fell almost only on even phases.
 
