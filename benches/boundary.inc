@@ -102,9 +102,9 @@ save v(xcore.p0) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) 
 * Let the truncation error set the steps, with chgtol at 1e-16 C
 * The default chgtol of 1e-14 C is larger than any charge on a ring node, so the error control saw nothing and
 * left the running ring at about 20 ps steps, with periods 2 to 4% long and up to 1.7% apart. At 1e-16 C with
-* the trapezoidal rule and trtol 3, the ring's period is within 0.15% of a 0.5 ps run at every corner, the
+* the trapezoidal rule and trtol 4, the ring's period is within 0.18% of a 0.5 ps run at every corner, the
 * cheapest setting tried that keeps it under 0.2%.
-option reltol=1e-3 chgtol=1e-16 trtol=3 method=trap
+option reltol=1e-3 chgtol=1e-16 trtol=4 method=trap
 * Allow 200 ps steps while the ring is frozen, because the error control shortens them wherever a node moves
 let stop_first = 2 * segment_set
 tran 1p $&stop_first 0 200p uic
@@ -247,7 +247,7 @@ alterparam shift_first = $shift_s
 alterparam shift_rest = 0
 alterparam stretch = 0
 reset
-option reltol=1e-3 chgtol=1e-16 trtol=3 method=trap
+option reltol=1e-3 chgtol=1e-16 trtol=4 method=trap
 let stop_train = train_count * segment_set
 tran 1p $&stop_train 0 200p uic
 

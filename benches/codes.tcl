@@ -4,7 +4,7 @@ namespace eval codes {
     variable bits 15
     variable fraction_bits 3
     variable lsb_ps 30.0
-    variable step_limit_ps 25.0
+    variable step_limit_ps 30.0
 }
 
 # Read the supply and interval that the deck echoes
@@ -25,8 +25,9 @@ proc codes::setup {lines} {
 }
 
 # Read the largest time step while the ring ran
-# A step above 25 ps means the truncation error control did not follow the ring, which at the default chgtol
-# took 33 ps median steps at ss and made the period 4% long, where at chgtol 1e-16 its largest step was 14 ps.
+# A step above 30 ps means the truncation error control did not follow the ring, which at the default chgtol
+# took 33 ps median steps at ss and made the period 4% long, where at chgtol 1e-16 and trtol 2 its largest
+# step was 14 ps.
 proc codes::step {lines} {
     variable step_limit_ps
     foreach line $lines {

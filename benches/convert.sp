@@ -86,11 +86,11 @@ save v(VDD) v(xcore.en) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
 * Let the truncation error set the steps, with chgtol at 1e-16 C
 * The default chgtol of 1e-14 C is larger than any charge on a ring node, so the error control saw nothing and
-* left the running ring at 33 ps steps. At 1e-16 C with the trapezoidal rule and trtol 3, the ring's period is
-* within 0.15% of a 0.5 ps run at every corner, the cheapest setting tried that keeps it under 0.2%.
+* left the running ring at 33 ps steps. At 1e-16 C with the trapezoidal rule and trtol 4, the ring's period is
+* within 0.18% of a 0.5 ps run at every corner, the cheapest setting tried that keeps it under 0.2%.
 * Set xtrtol as well, because ngspice lowers trtol to 1 in a circuit with XSPICE devices.
-set xtrtol=3
-option reltol=1e-3 chgtol=1e-16 trtol=3 method=trap
+set xtrtol=4
+option reltol=1e-3 chgtol=1e-16 trtol=4 method=trap
 * Allow 200 ps steps while the ring is frozen, because the error control shortens them wherever a node moves
 tran 1p 645n 0 200p uic
 

@@ -38,7 +38,7 @@ The first table holds the findings of the first review. The column "Covered by" 
      - Mismatch can put the p0 buffer threshold outside the Schmitt thresholds, and the old count correction then errs by 30 raw steps.
      - high
      - The count is corrected from the decoded phase and ``sb`` together, within 7 steps each side of the freeze phase ``LAG`` at which the settled count changes (see L2).
-     - ``boundary`` bench at tt, ss and ff and with 8 mismatch samples at tt, which freezes the ring at every raw step of a period through the input path and restarts it from each frozen state.
+     - ``boundary`` bench at tt, ss and ff, which freezes the ring at every raw step of a period through the input path and restarts it from each frozen state, and ``boundary_near`` with 8 mismatch samples at tt, which freezes it at the 16 raw steps around L.
    * - R6
      - A floating TSPC node leaks away at ff and 85 C while an upper bit's clock rests.
      - medium
@@ -112,12 +112,12 @@ The third table holds the findings of the review of the first transistor-level l
      - The count changed 21 raw steps after p0 rose in a free-running ring, outside the correction window, so a band of freeze phases read one period off.
      - high
      - The logic rotates the decoded phase by the constant ``LAG``, the freeze phase at which the settled count changes, and corrects the count within 7 steps each side of it.
-     - ``boundary`` bench at tt, ss and ff and with 8 mismatch samples at tt (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage`` with their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench loses counts after restarts from a high Schmitt trigger (design notes, Open), which is not fixed yet and stands in ``signoff/pending``.
+     - ``boundary`` bench at tt, ss and ff (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage``) and ``boundary_near`` with 8 mismatch samples at tt (their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench loses a count at each restart from a freeze just after p0 rises, because stage 0's tap recovers during the freeze (design notes, Open). That is not fixed yet and stands in ``signoff/pending``.
    * - L3
      - The first cut drew 144.4 uA at tt against 100 uA.
      - high
      - Ring buffers held while the ring runs, smaller switches and enable drivers, a lighter ring. Three attempts are recorded in the design notes.
-     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 104.5 uA on the drawn core's extraction, not met, listed in ``signoff/pending``).
+     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 104.7 uA on the drawn core's extraction, not met, listed in ``signoff/pending``).
    * - L4
      - The matched launch flip-flops and muxes were copies, device for device.
      - medium
@@ -131,7 +131,7 @@ The third table holds the findings of the review of the first transistor-level l
    * - L6
      - The convert run took 31 minutes at tt with a 5 ps maximum step held through the frozen ring.
      - medium
-     - The ring bench measured the period error against the step settings. Ring runs take 2 ps steps at reltol 1e-3, within 0.1% of a 1 ps run. The convert and boundary benches put a breakpoint every 3 ps only while ``en`` is high and for 0.1 ns after it falls. Their first step clock drove nothing and forced no step, which the design notes record.
+     - The ring bench measured the period error against the step and truncation settings. The default chgtol left the error control blind to the ring's charges. At chgtol 1e-16 with trapezoidal steps, the ring's period is within 0.18% of a 0.5 ps run at every corner at trtol 4, the cheapest setting under 0.2%, and the control takes long steps only while the ring is frozen. The convert and boundary benches use trtol 4 with a 200 ps maximum step, and the ring benches trtol 3. A step clock tried before it took 2.3 times the iterations of the error control in the same stretch of the convert run.
      - Step study in the design notes. ``.ci/run`` prints its elapsed time and the README lists each bench's CPU time.
    * - L7
      - ``ring_rst`` left the Schmitt trigger's output high, so the first rise of p0 after a reset gave no count.

@@ -28,28 +28,28 @@ The calibration edges are launched inside the analog core and pass through the s
 
 ## Results
 
-Every bench of `signoff/khogro.toml` now simulates the drawn osc core from its extraction. The figures below come from three kinds of runs, named in the last column. "Extracted, taps doubled" is the present core, with the tap inverters at 0.6 um and 0.3 um, from `signoff sim` runs on 2026-12-21 or, where it says so, from benches that had finished in the `.ci/run` of that commit on a clean clone, whose whole run was still going. "Extracted, first taps" is the drawn core before that change, from `signoff sim` runs of single benches on the same day. "Schematic, estimated loads" is the last whole `signoff run signoff/khogro.toml` of 2026-12-20 (70 minutes on 8 cores), on the schematic ring with 7 fF a node, for rows that have not run on the extraction yet. The model is not built yet. Rows that are not met stand in `signoff/pending`.
+Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with the tap inverters at 0.6 um and 0.3 um. The last column names the run of each figure. "signoff sim, trtol 2" is a single-bench run of 2026-12-21 with the error control at trtol 2 and a 50 ps maximum step, one setting before the committed one. "CI run" is a bench that had finished in the clean-clone `.ci/run` of commit cc8e9cf. "Schematic, estimated loads" is the last whole `signoff run signoff/khogro.toml` of 2026-12-20, on the schematic ring with 7 fF a node, for rows that have not run on the extraction yet. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
-| stage_delay, worst stage and edge, drawn core alone | at most 30 ps | ss -20 C, tt 27 C, ff 85 C | 29.7 ps, 18.1 ps, 12.8 ps | ring bench of `signoff/osc.toml`, extracted, taps doubled |
-| trigger_swing of the drawn core | at least 1.0 V | ss -20 C, tt 27 C, ff 85 C | 1.22 V, 1.28 V, 1.38 V | ring bench of `signoff/osc.toml`, extracted, taps doubled |
-| stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.5 ps, 26.7 ps, 12.0 ps | ring bench, extracted, taps doubled, in the CI run |
-| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 104.7 uA (pulse_gen 39.8, osc 48.3, cnt8 5.7, readout 11.0), not met | current bench, extracted, taps doubled, in the CI run |
-| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | -0.033 LSB, one step of the search's 1 ps resolution | hold bench, extracted, taps doubled, in the CI run |
-| schmitt_hysteresis | at least 100 mV | tt, ss, ff and 8 samples at tt | 201, 257 and 164 mV, 169 mV worst sample | schmitt bench, extracted, taps doubled |
-| convert_2ns | within ±1.5 LSB | ss | -22.54 to +1.58 LSB, two codes a ring period low, not met | convert bench with the old step clock, extracted, first taps |
-| boundary_count_errors | 0 | tt | 8 counts lost after restarts over 45 conversions, not met | boundary bench, extracted, first taps |
-| boundary_coverage, phases frozen | at least 30 | tt | 29, not met | boundary bench, extracted, first taps |
-| boundary_reading_errors, boundary_lag | 0, within ±7 raw steps | tt | 0 readings off, lag offset 2 | boundary bench, extracted, first taps |
-| boundary_count_errors, boundary_coverage | 0, at least 30 | ss | 15 counts lost, 18 phases, not met | trains of the boundary bench run by hand in three parts, extracted, first taps |
-| convert_2ns_tt, convert_2ns | within ±1.5 LSB | tt, ff | -0.79 to +1.46 LSB, -0.67 to +0.08 LSB | convert bench, schematic, estimated loads |
-| calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, schematic, estimated loads |
+| stage_delay, worst stage and edge, drawn core alone | at most 30 ps | ss -20 C, tt 27 C, ff 85 C | 29.7 ps, 18.1 ps, 12.8 ps | ring bench of `signoff/osc.toml`, extracted, 2 ps steps |
+| trigger_swing of the drawn core | at least 1.0 V | ss -20 C, tt 27 C, ff 85 C | 1.22 V, 1.28 V, 1.38 V | ring bench of `signoff/osc.toml`, extracted, 2 ps steps |
+| stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.5 ps, 26.7 ps, 12.0 ps | ring bench, extracted, CI run |
+| convert_2ns_tt, convert_2ns | within ±1.5 LSB | tt | one code -14.92 LSB, a count lost, the other seven -0.67 to -0.17 LSB, not met | convert bench, extracted, signoff sim, trtol 2 |
+| convert_2ns | within ±1.5 LSB | ss | one code -23.67 LSB, a count lost, the other seven -1.17 to +0.46 LSB, not met | convert bench, extracted, signoff sim, trtol 2 |
+| convert_2ns | within ±1.5 LSB | ff | +0.08 to +1.33 LSB | convert bench, extracted, signoff sim, trtol 2 |
+| calibration_time | at most 400 ns | tt, ss, ff | 379.8 ns, 379.9 ns, 379.8 ns | convert bench, extracted, signoff sim, trtol 2 |
+| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 104.7 uA (pulse_gen 39.8, osc 48.3, cnt8 5.7, readout 11.0), not met | current bench, extracted, CI run |
+| hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | -0.033 LSB, one step of the search's 1 ps resolution | hold bench, extracted, CI run |
+| schmitt_hysteresis | at least 100 mV | tt, ss, ff and 8 samples at tt | 201, 257 and 164 mV, 169 mV worst sample | schmitt bench, extracted, signoff sim |
+| boundary_reading_errors, boundary_lag | 0, within ±7 raw steps | tt, ss, ff | 0 readings off at each, lag offsets 3, 4 and 4 | boundary bench, extracted, signoff sim, trtol 2 |
+| boundary_count_errors | 0 | tt, ss, ff | 2 counts lost at each, not met | boundary bench, extracted, signoff sim, trtol 2 |
+| boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 26, 19 and 18, not met | boundary bench, extracted, signoff sim, trtol 2 |
 | ring_leakage (stretch) | at most 20 nA | tt, 85 C | 12.0 nA | leakage bench, schematic, estimated loads |
 | paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -0.73 to +2.33 ps | paths bench, schematic, estimated loads |
 | short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic |
 
-With the doubled taps the ring runs at 14.3 ps a raw step at tt, 23.3 ps at ss and 9.7 ps at ff, all at 27 C, from the ring bench's periods in the CI run (13.8 ps and 22.5 ps at tt and ss with the first taps). The drawn core is 67.6 by 17.7 um.
+With the doubled taps the ring runs at 14.3 ps a raw step at tt, 23.3 ps at ss and 9.4 ps at ff, from the ring periods that the boundary bench measured (430.5, 697.8 and 282.1 ps). The drawn core is 67.6 by 17.7 um.
 
 ## Tools
 
@@ -75,7 +75,7 @@ Each bench runs ngspice on one thread. The times below are wall times of single 
 |---|---|---|
 | convert | tt, ss, ff | 63, 45 and 81 min at tt, ss and ff, at trtol 2 and a 50 ps maximum step |
 | boundary | tt, ss, ff | 54, 46 and 59 min, at trtol 2 and a 50 ps maximum step |
-| boundary_near | 8 samples at tt | not timed yet, a train of 8 segments against the boundary bench's 15 |
+| boundary_near | 8 samples at tt | 28 min for one sample at trtol 3 with a 200 ps maximum step, nine runs side by side |
 | current | tt | 13 min |
 | counter | tt, ss, ff | 9, 12 and 7 min |
 | ring | 3 corners at -20, 27 and 85 C | 5 min at 2 ps steps, 1 min at ss with the error control |
@@ -85,7 +85,7 @@ Each bench runs ngspice on one thread. The times below are wall times of single 
 | paths | tt, 8 mismatch samples | about 2 min a sample |
 | clear, settle, schmitt, idle_ring | every row's corners | 0.5 to 4 min, on the schematic |
 
-The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16, trtol 3 and the trapezoidal rule. That holds the ring's period within 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps, which the control takes only while the ring is frozen. `.ci/run` prints the number of cores and its elapsed time at the end.
+The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16 and the trapezoidal rule, with trtol 4 in the convert and boundary benches and 3 in the ring benches. That holds the ring's period within 0.18% and 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps, which the control takes only while the ring is frozen. `.ci/run` prints the number of cores and its elapsed time at the end.
 
 ## Open items
 

@@ -129,9 +129,9 @@ The readout buffer's miss is listed under "Open" with its cause. The enable skew
 | 3 ps, 1e-3 | 333.708 ps | +0.13% | 233.846 ps | +0.26% | 170 s |
 | 5 ps, 1e-4 | 334.515 ps | +0.37% | 234.950 ps | +0.73% | |
 
-A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and a 100 ps maximum step at reltol 1e-3 left to the truncation error control (trtol 0.5 and 1) broke the ring, whose period came out as 678 and 826 ps at tt. The ring bench now takes 2 ps steps at reltol 1e-3.
+A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and a 100 ps maximum step at reltol 1e-3 left to the truncation error control (trtol 0.5 and 1) broke the ring, whose period came out as 678 and 826 ps at tt. The ring bench then took 2 ps steps at reltol 1e-3. Both broken runs were at the default chgtol, where the error control is blind to the ring, as the note after next shows.
 
-**The step clock of the convert and boundary benches forced no step.** In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator was meant to force 2 ps steps while `done` was low and let the step grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no analog breakpoint. In a copy of the convert deck at ss on the extracted core that saved every time point, the running ring took steps of 33 ps median and up to 50 ps over 6263 steps, and p0's period came out at 695.9 ps against 670.8 ps with 2 ps steps. In 8 ns of the boundary bench at tt the ring took about 19 ps steps, and its periods came out at 422.8 to 430.0 ps against 414.4 to 414.6 ps, so the advance of each window moved from window to window. Both benches now drive a resistor through a DAC bridge from an oscillator gated by en and held for 0.1 ns after en falls. Each edge of the bridge puts a breakpoint, so the steps are at most 3 ps while the ring runs. With edges 3 ps apart the boundary bench's window gave periods of 414.2 to 414.5 ps. The convert deck prints its largest step while en is high, and its post script refuses a step above 3.5 ps. An analog square source with 5 ps edges, tried first in the convert deck, stopped the ss run at 460.6 ns with a time step too small.
+**The step clock of the convert and boundary benches forced no step.** In the convert and boundary benches the ring runs for a small part of the run, so an XSPICE oscillator was meant to force 2 ps steps while `done` was low and let the step grow to 50 ps while the ring is frozen. An oscillator that drives nothing puts no analog breakpoint. In a copy of the convert deck at ss on the extracted core that saved every time point, the running ring took steps of 33 ps median and up to 50 ps over 6263 steps, and p0's period came out at 695.9 ps against 670.8 ps with 2 ps steps. In 8 ns of the boundary bench at tt the ring took about 19 ps steps, and its periods came out at 422.8 to 430.0 ps against 414.4 to 414.6 ps, so the advance of each window moved from window to window. Both benches now drive a resistor through a DAC bridge from an oscillator gated by en and held for 0.1 ns after en falls. Each edge of the bridge puts a breakpoint, so the steps are at most 3 ps while the ring runs. With edges 3 ps apart the boundary bench's window gave periods of 414.2 to 414.5 ps. The convert deck prints its largest step while en is high, and its post script refuses a step above 3.5 ps. An analog square source with 5 ps edges, tried first in the convert deck, stopped the ss run at 460.6 ns with a time step too small. The error control of the note after next has replaced the step clock.
 
 **Forced 3 ps steps made the whole-circuit benches slow.** With the step clock above, a convert run at tt on the extracted core had not finished after 90 minutes (`signoff sim signoff/khogro.toml convert --corner tt`, with seven other runs beside it), against 26 minutes with the oscillator that forced nothing, and a boundary run at tt took 58 minutes. The calibration alone runs the ring for 160 ns. In the first 85 ns of the convert deck at tt, which hold one 20 ns window, the breakpoints 3 ps apart gave 17030 time points and 50082 iterations in 920 s. ngspice restarts at first order after every breakpoint, with a step of a tenth of the breakpoint spacing. Nearly all of the time (836 of 920 s) went into loading its devices, about 1200 PSP transistors, so the cost follows the iterations.
 
@@ -148,9 +148,10 @@ A 5 ps step at reltol 1e-3 gave the same period as at 1e-4 in half the time, and
 | chgtol 1e-16, trapezoidal, trtol 1 | +0.05% | 4722 | 15769 | | |
 | chgtol 1e-16, trapezoidal, trtol 2 | +0.09% | 3565 | 12420 | +0.08% | +0.10% |
 | chgtol 1e-16, trapezoidal, trtol 3 | +0.13% | 3019 | 10851 | +0.12% | +0.14% |
-| chgtol 1e-16, trapezoidal, trtol 4 | +0.17% | 2590 | 9575 | | |
+| chgtol 1e-16, trapezoidal, trtol 4 | +0.17% | 2590 | 9575 | +0.16% | +0.18% |
+| chgtol 1e-16, trapezoidal, trtol 2, reltol 2e-3 | +0.17% | 2568 | 9327 | | +0.18% |
 
-The convert, boundary and ring benches now run at reltol 1e-3, chgtol 1e-16, trtol 3 and the trapezoidal rule, with no step clock, the cheapest setting tried that holds the period within 0.2%. The convert and boundary benches allow 200 ps steps, which the error control takes only while the ring is frozen and the rest of the core has settled. ngspice lowers trtol to 1 in any circuit with XSPICE devices, so the decks also set `xtrtol`. In the first 85 ns of the convert deck at tt this took 6636 points and 21904 iterations in 321 s, against 7710 points and 24867 iterations in 380 s at trtol 2, and the largest step while en was high was 10.7 ps. The convert post script refuses a largest step above 25 ps, which a run left blind would exceed.
+The convert and boundary benches now run at reltol 1e-3, chgtol 1e-16, trtol 4 and the trapezoidal rule, with no step clock, the cheapest setting tried that holds the period within 0.2%. A looser reltol gave nothing more, since reltol 2e-3 at trtol 2 cost the same as trtol 4. The ring benches run at trtol 3, which keeps more margin on the stage delay. The convert and boundary benches allow 200 ps steps, which the error control takes only while the ring is frozen and the rest of the core has settled. ngspice lowers trtol to 1 in any circuit with XSPICE devices, so the decks also set `xtrtol`. In the first 85 ns of the convert deck at tt, trtol 3 took 6636 points and 21904 iterations in 321 s, against 7710 points and 24867 iterations in 380 s at trtol 2, and its largest step while en was high was 10.7 ps. The convert post script refuses a largest step above 25 ps, which a run left blind would exceed.
 
 **Each boundary reading costs about 700 time points, mostly after the freeze.** The first 68 ns of the boundary bench at tt (two segments and eight readings, trtol 2, 50 ps maximum step) took 5807 points. The 11 ns with the ring running took 2048 points and the 57 ns with it frozen 3758, most of them at 5 to 10 ps in the 3 to 4 ns after each freeze, until done rises 3.3 ns after the stop. With trtol 3 and a 200 ps maximum step the same run took 4518 points in 334 s against 5807 in 386 s. The whole bench took 46 to 59 minutes at ss, tt and ff with six runs beside it, so its eight mismatch samples now run a train of 8 segments around L (`benches/boundary_near.sp`) instead of 15.
 
@@ -230,6 +231,8 @@ Redraw 2 also left the tap's Metal2 0.18 um from the Metal2 pad of the ring_rst_
 The picture doc/osc_layout.png is drawn from build/layout/osc.gds by `klayout -zz -r layout/picture.py`.
 
 ## Open
+
+**A restart from a freeze just after p0 rises loses a count.** On the extracted core with the doubled taps, the convert bench lost one count in eight conversions at tt and at ss, and the boundary bench two at each corner, every one at a restart from a freeze at phase 3 or 4 with sb low. In a rerun of the convert deck at ss that saved the trigger's nodes, the window that closed at 432.066 ns froze p0 at 0.99 V while stage 0's tap was falling through 0.82 V, with the trigger still low. During the 17.8 ns freeze the tap went back to 1.08 V. When the next window opened at 449.851 ns, the tap fell again and the trigger rose to 0.54 V at 450.128 ns, but p0 was already falling (0.70 V), so the tap rose again by 450.318 ns and the trigger fell back after peaking at 0.94 V. s never rose above 0.06 V, and the counter missed the edge. The fix needs the pending edge to survive the freeze, either by holding the tap where it was frozen or by letting the trigger complete it while frozen, and is not found yet.
 
 **p0 moves after the freeze, because the Schmitt trigger's latch drains stage 0's gated rails through the tap inverter.** In a hold run at ff and 85 C with a 25 ns gap and a 0.990 ns window, p0 shared its charge with stage 0's gated low rail, which rose from 0.08 V to 0.64 V within 0.2 ns, and p0 then fell 70 mV in the last nanosecond while every other node moved 24 mV or less. The latch held the tap at 0.15 V with p0 0.40 V above it, and stage 0's gated high rail fell from 1.37 V to 0.93 V. During the gap, with the tap held high, p0 rose 368 mV between 5 and 24.5 ns, against at most 52 mV on any other node. In a copy of the extraction with stage 0's tap on gated rails of its own (a 0.6 um header on en_b and a 0.3 um footer on en), p0 moved 39 mV during the gap and 20 mV in the last nanosecond after the freeze, and the hold search gave -0.033 LSB. The drift row is met without that change. In the restart bench the same own supply lost edges that began 13 to 67 ps before a freeze, because its small rails collapse at once, so the tap stays on stage 0's rails. With the doubled taps, the restart bench at ff still counted 1 or 2 extra periods, from p0 drifting by up to 0.78 V in a 10 ns freeze, and one low p0 drifted above the trigger's rising threshold. Turning the latch's feedback off while the ring is frozen held p0 within 0.08 V, but let the trigger fall from high during a 10 ns freeze in the Schmitt bench at ff. The drift while frozen needs a way to keep the trigger regenerative without holding stage 0's rails, which is not found yet.
 
