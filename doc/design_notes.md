@@ -232,6 +232,8 @@ The picture doc/osc_layout.png is drawn from build/layout/osc.gds by `klayout -z
 
 ## Open
 
+**ring_rst no longer forces a high trigger low at ss.** In the idle_ring bench of the CI run of ee9f910, on the extracted core with the doubled taps and the 1.5 um keeper, the three ring_rst pulses at ss that began with s high all left s at 1.08 V, and the two that began low left it low. At tt and ff the row is met. The bench had not run on this core before, and the cause is not traced yet.
+
 **A restart from a freeze just after p0 rises loses a count.** On the extracted core with the doubled taps, the convert bench lost one count in eight conversions at tt and at ss, and the boundary bench two at each corner, every one at a restart from a freeze at phase 3 or 4 with sb low. In a rerun of the convert deck at ss that saved the trigger's nodes, the window that closed at 432.066 ns froze p0 at 0.99 V while stage 0's tap was falling through 0.82 V, with the trigger still low. During the 17.8 ns freeze the tap went back to 1.08 V. When the next window opened at 449.851 ns, the tap fell again and the trigger rose to 0.54 V at 450.128 ns, but p0 was already falling (0.70 V), so the tap rose again by 450.318 ns and the trigger fell back after peaking at 0.94 V. s never rose above 0.06 V, and the counter missed the edge. The fix needs the pending edge to survive the freeze, either by holding the tap where it was frozen or by letting the trigger complete it while frozen, and is not found yet.
 
 **p0 moves after the freeze, because the Schmitt trigger's latch drains stage 0's gated rails through the tap inverter.** In a hold run at ff and 85 C with a 25 ns gap and a 0.990 ns window, p0 shared its charge with stage 0's gated low rail, which rose from 0.08 V to 0.64 V within 0.2 ns, and p0 then fell 70 mV in the last nanosecond while every other node moved 24 mV or less. The latch held the tap at 0.15 V with p0 0.40 V above it, and stage 0's gated high rail fell from 1.37 V to 0.93 V. During the gap, with the tap held high, p0 rose 368 mV between 5 and 24.5 ns, against at most 52 mV on any other node. In a copy of the extraction with stage 0's tap on gated rails of its own (a 0.6 um header on en_b and a 0.3 um footer on en), p0 moved 39 mV during the gap and 20 mV in the last nanosecond after the freeze, and the hold search gave -0.033 LSB. The drift row is met without that change. In the restart bench the same own supply lost edges that began 13 to 67 ps before a freeze, because its small rails collapse at once, so the tap stays on stage 0's rails. With the doubled taps, the restart bench at ff still counted 1 or 2 extra periods, from p0 drifting by up to 0.78 V in a 10 ns freeze, and one low p0 drifted above the trigger's rising threshold. Turning the latch's feedback off while the ring is frozen held p0 within 0.08 V, but let the trigger fall from high during a 10 ns freeze in the Schmitt bench at ff. The drift while frozen needs a way to keep the trigger regenerative without holding stage 0's rails, which is not found yet.
