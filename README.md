@@ -94,7 +94,7 @@ Each bench runs ngspice on one thread. The times below are wall times of single 
 | paths | tt, 8 mismatch samples | about 2 min a sample |
 | clear, settle, schmitt, idle_ring | every row's corners | 0.5 to 4 min, on the schematic |
 
-The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16 and the trapezoidal rule, with trtol 4 in the convert and boundary benches and 3 in the ring benches. That holds the ring's period within 0.18% and 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps, which the control takes only while the ring is frozen. `.ci/run` prints the number of cores and its elapsed time at the end.
+The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16 and the trapezoidal rule, with trtol 4 in the convert and boundary benches and 3 in the ring benches. That holds the ring's period within 0.18% and 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps, which the control takes only while the ring is frozen. `.ci/run` prints the number of cores and its elapsed time at the end. The clean-clone run of ee9f910 took 7300 s on 8 cores, with two other convert runs beside it for most of an hour, which is over the 120-minute limit.
 
 ## Open items
 
