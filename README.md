@@ -51,8 +51,8 @@ Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extra
 | boundary_count_errors | 0 | tt, ss, ff | 2, 2 and 1 counts lost, not met | boundary bench, extracted, CI run, trtol 3 |
 | boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 24, 20 and 21, not met | boundary bench, extracted, CI run, trtol 3 |
 | boundary mismatch rows, 16 raw steps around L | 0, 0, within ±7 raw steps | tt, 8 samples | 0 readings off in every sample; count errors 2, 2, 0, 2, 1, 3, 4 (2 lost, 2 gained) and 3, not met; lag offsets 2 to 4 | boundary_near bench, extracted, CI run, trtol 3 |
-| idle_ring_schmitt_set, review finding L7 | at most 0.1 V | tt, ss, ff | 0.0 V at tt and ff, 1.08 V at ss, not met | idle_ring bench, extracted, CI run, trtol 3 |
-| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 57.9 nA, not met | leakage bench, extracted, CI run, trtol 3 |
+| idle_ring_schmitt_set, review finding L7 | at most 0.1 V | tt, ss, ff | 0.0 V at tt and ff, 1.08 V at ss, not met | idle_ring bench, extracted, CI run of ee9f910 |
+| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 57.9 nA, not met | leakage bench, extracted, CI run of ee9f910 |
 | paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | -0.73 to +2.33 ps | paths bench, schematic, estimated loads |
 | short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic |
 
