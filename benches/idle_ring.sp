@@ -6,24 +6,27 @@ Vdd VDD 0 {vdd}
 
 * Hold, set and run, then freeze, read sb, set and read sb again, five times
 * The runs before the sets are 4.0, 2.0, 2.1, 2.2 and 2.3 ns long, so that some of them freeze the ring with s high at every corner.
+* Each set lasts 2 ns and sb is read 1.5 ns after it, half a nanosecond before the next run. The logic's set lasts a
+* reference period, and the trigger must be low before the ring restarts. At ss the reset takes about 0.9 ns to pull
+* a high p0 low, and the trigger follows p0.
 Vrst rst_src 0 pwl(0 0 1n 0 1.04n {vdd} 3n {vdd} 3.04n 0
-+ 9.8n 0 9.84n {vdd} 10.8n {vdd} 10.84n 0
-+ 16.1n 0 16.14n {vdd} 17.1n {vdd} 17.14n 0
-+ 22.5n 0 22.54n {vdd} 23.5n {vdd} 23.54n 0
-+ 29n 0 29.04n {vdd} 30n {vdd} 30.04n 0
-+ 35.6n 0 35.64n {vdd} 36.6n {vdd} 36.64n 0)
++ 9.8n 0 9.84n {vdd} 11.8n {vdd} 11.84n 0
++ 17.8n 0 17.84n {vdd} 19.8n {vdd} 19.84n 0
++ 25.9n 0 25.94n {vdd} 27.9n {vdd} 27.94n 0
++ 34.1n 0 34.14n {vdd} 36.1n {vdd} 36.14n 0
++ 42.4n 0 42.44n {vdd} 44.4n {vdd} 44.44n 0)
 Xdrive_rst ring_rst rst_src VDD 0 sg13g2_buf_2
 Ven en_src 0 pwl(0 0 3.5n 0 3.54n {vdd} 7.5n {vdd} 7.54n 0
-+ 11.8n 0 11.84n {vdd} 13.8n {vdd} 13.84n 0
-+ 18.1n 0 18.14n {vdd} 20.2n {vdd} 20.24n 0
-+ 24.5n 0 24.54n {vdd} 26.7n {vdd} 26.74n 0
-+ 31n 0 31.04n {vdd} 33.3n {vdd} 33.34n 0)
++ 13.8n 0 13.84n {vdd} 15.8n {vdd} 15.84n 0
++ 21.8n 0 21.84n {vdd} 23.9n {vdd} 23.94n 0
++ 29.9n 0 29.94n {vdd} 32.1n {vdd} 32.14n 0
++ 38.1n 0 38.14n {vdd} 40.4n {vdd} 40.44n 0)
 Xdrive_en en en_src VDD 0 sg13g2_buf_2
 Venb en_b_src 0 pwl(0 {vdd} 3.5n {vdd} 3.54n 0 7.5n 0 7.54n {vdd}
-+ 11.8n {vdd} 11.84n 0 13.8n 0 13.84n {vdd}
-+ 18.1n {vdd} 18.14n 0 20.2n 0 20.24n {vdd}
-+ 24.5n {vdd} 24.54n 0 26.7n 0 26.74n {vdd}
-+ 31n {vdd} 31.04n 0 33.3n 0 33.34n {vdd})
++ 13.8n {vdd} 13.84n 0 15.8n 0 15.84n {vdd}
++ 21.8n {vdd} 21.84n 0 23.9n 0 23.94n {vdd}
++ 29.9n {vdd} 29.94n 0 32.1n 0 32.14n {vdd}
++ 38.1n {vdd} 38.14n 0 40.4n 0 40.44n {vdd})
 Xdrive_en_b en_b en_b_src VDD 0 sg13g2_buf_2
 
 * Ring started from every node at mid-rail, with its readout and counter
@@ -74,7 +77,7 @@ Xthree_count sthree qthree0 qthree1 qthree2 qthree3 qthree4 qthree5 qthree6 qthr
 set num_threads=1
 save v(sbmid) v(sbthree) v(pmid0) v(pmid1) v(pmid2) v(pmid3) v(pmid4) v(pmid5) v(pmid6) v(pmid7) v(pmid8) v(pmid9) v(pmid10) v(pmid11) v(pmid12) v(pmid13) v(pmid14) v(pthree0) v(pthree1) v(pthree2) v(pthree3) v(pthree4) v(pthree5) v(pthree6) v(pthree7) v(pthree8) v(pthree9) v(pthree10) v(pthree11) v(pthree12) v(pthree13) v(pthree14)
 * Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
-tran 1p 37.3n 0 5p uic
+tran 1p 46.2n 0 5p uic
 let vh = vdd_c / 2
 
 * Count the edges in each ring from one edge's half lap against the period of p0
@@ -93,8 +96,8 @@ foreach ring mid three
 end
 
 * Read sb before and after each set
-compose before values 9.5n 15.8n 22.2n 28.7n 35.3n
-compose after values 11.3n 17.6n 24n 30.5n 37.1n
+compose before values 9.5n 17.5n 25.6n 33.8n 42.1n
+compose after values 13.3n 21.3n 29.4n 37.6n 45.9n
 let sets_with_s_high = 0
 let worst_after_set = 0
 let k = 0

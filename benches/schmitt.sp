@@ -1,5 +1,6 @@
 * Schmitt trigger thresholds on p0
-.include $ROOT/spice/gro_stage.sp
+.include $ROOT/spice/gro_drive.sp
+.include $ROOT/spice/gro_stage_read.sp
 .include $ROOT/spice/schmitt.sp
 
 .csparam half = {vdd / 2}
@@ -13,14 +14,20 @@ Xen_buffer en enable_source VDD 0 sg13g2_buf_2
 Xen_b_buffer en_b enable_b_source VDD 0 sg13g2_buf_2
 Vreset reset_source 0 pwl(0 0 1n 0 1.04n {vdd} 850n {vdd} 850.04n 0 852n 0 852.04n {vdd})
 Xreset_buffer reset_b reset_source VDD 0 sg13g2_buf_2
+Vring_reset ring_reset_source 0 pwl(0 {vdd} 1n {vdd} 1.04n 0 850n 0 850.04n {vdd} 852n {vdd} 852.04n 0)
+Xring_reset_buffer ring_rst ring_reset_source VDD 0 sg13g2_buf_2
 
 * Sweep p0 slowly up and down through stage 0 itself
 * The stage inverts a slow ramp on its three inputs, so p0 crosses mid-rail in about 40 ns each way.
 * After the sweeps p0 rises, the stage is frozen, and p0 rises again after the reset.
 Vsweep sweep 0 pwl(0 {vdd} 10n {vdd} 410n 0 420n 0 820n {vdd} 830n {vdd} 832n 0 845n 0 847n {vdd} 865n {vdd} 867n 0)
 Rsweep sweep stage_in 10k
-Xstage stage_in stage_in stage_in p0 tap0 en en_b VDD 0 gro_stage
+Xstage stage_in stage_in stage_in p0 tap0 en en_b VDD 0 gro_stage_read
 Cwire_p0 p0 0 2f $ estimated wire load, as in the ring
+
+* Reset p0 as the ring does
+* The tap follows p0 on the supplies, so the trigger clears only once the reset has pulled p0 low.
+XMreset_p0 p0 ring_rst 0 0 sg13_lv_nmos w=0.15u l=0.13u $ the ring's reset device on p0
 
 * Schmitt trigger latch on the tap, loaded like the first buffer of s
 Xtrigger tap0 trigger reset_b VDD 0 schmitt

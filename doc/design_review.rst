@@ -112,12 +112,12 @@ The third table holds the findings of the review of the first transistor-level l
      - The count changed 21 raw steps after p0 rose in a free-running ring, outside the correction window, so a band of freeze phases read one period off.
      - high
      - The logic rotates the decoded phase by the constant ``LAG``, the freeze phase at which the settled count changes, and corrects the count within 7 steps each side of it.
-     - ``boundary`` bench at tt, ss and ff (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage``) and ``boundary_near`` with 8 mismatch samples at tt (their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench loses a count at each restart from a freeze just after p0 rises, because stage 0's tap recovers during the freeze (design notes, Open). That is not fixed yet and stands in ``signoff/pending``.
+     - ``boundary`` bench at tt, ss and ff (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage``) and ``boundary_near`` with 8 mismatch samples at tt (their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench lost a count at each restart from a freeze just after p0 rose, because the latch's feedback undid the half-switched tap during the freeze. Stage 0's tap now sits on the supplies, and in the sign-off run of 2026-12-21 the bench reads no conversion a period off at any corner or sample. Its coverage is short, 20 to 26 of 30 phases, because the falling half period reads every second phase only, and stands in ``signoff/pending``.
    * - L3
      - The first cut drew 144.4 uA at tt against 100 uA.
      - high
      - Ring buffers held while the ring runs, smaller switches and enable drivers, a lighter ring. Three attempts are recorded in the design notes.
-     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 104.7 uA on the drawn core's extraction, not met, listed in ``signoff/pending``).
+     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 103.3 uA on the drawn core's extraction in the sign-off run of 2026-12-21, not met, listed in ``signoff/pending``).
    * - L4
      - The matched launch flip-flops and muxes were copies, device for device.
      - medium
@@ -136,8 +136,8 @@ The third table holds the findings of the review of the first transistor-level l
    * - L7
      - ``ring_rst`` left the Schmitt trigger's output high, so the first rise of p0 after a reset gave no count.
      - high
-     - ``ring_rst`` forces the Schmitt trigger low.
-     - ``schmitt`` bench (own rows ``schmitt_reset`` and ``schmitt_rise_after_reset``) and ``idle_ring`` bench started with s high.
+     - ``ring_rst`` pulls p0 low and forces the Schmitt trigger's input high. Stage 0's tap now sits on the supplies, so the trigger follows p0 down during the reset.
+     - ``schmitt`` bench with the ring's reset device on p0 (own rows ``schmitt_reset`` and ``schmitt_rise_after_reset``) and ``idle_ring`` bench started with s high, which reads sb 1.5 ns after each 2 ns set (own row ``idle_ring_schmitt_set``).
    * - L8
      - A park level held high would set the ring again after every later window.
      - high

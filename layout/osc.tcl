@@ -1,6 +1,6 @@
 # Drawn gated ring oscillator
 
-# Device sizes, equal to spice/gro_stage.sp, spice/osc.sp and spice/schmitt.sp (w and l in um)
+# Device sizes, equal to spice/gro_drive.sp, spice/gro_stage.sp, spice/osc_ring.sp and spice/schmitt.sp (w and l in um)
 set header_w 7.5
 set footer_w 4.2
 set p1_w 0.2
@@ -411,11 +411,12 @@ proc slice_frame {} {
     }
 }
 
-# Draw the stage cell
-proc draw_stage {} {
+# Draw a stage cell
+# In the reading stage the tap inverter sits on VSS and VDD, so that the trigger follows p0 while the ring is frozen.
+proc draw_stage {cell read} {
     global x_switch x_col x_out pitch column_names column_n column_p
     global y_footer y_header y_n_top y_p_bottom y_pad y_pin y_bar y_vdd x_tap_riser x_riser_1
-    load gro_stage -silent
+    load $cell -silent
     slice_frame
 
     # Gate the stage: even strips of both switches on their rails, odd strips on a Metal2 drain bar
@@ -441,12 +442,24 @@ proc draw_stage {} {
     }
 
     # Join the facing sources, and take each pair down or up to its switch's drain bar
-    foreach row {n p} y_mid [list $y_footer $y_header] y_via [list [expr {$y_n_top - 0.25}] [expr {$y_p_bottom + 0.25}]] {
+    foreach row {n p} y_mid [list $y_footer $y_header] y_via [list [expr {$y_n_top - 0.25}] [expr {$y_p_bottom + 0.25}]] \
+        switch [list $footer $header] {
         foreach {left right} {tap 5 3 1} {
             set a [set placed_${row}($left)]
             set b [set placed_${row}($right)]
             lassign [strip $a 1] x1 a1 b1
             lassign [strip $b 0] x2 a2 b2
+            if {$read && $left eq "tap"} {
+                # Take in5's source to the drain bar alone, and the tap's to the switch's first strip, which rises to the rail
+                strip_via $b 0 $y_via
+                rect m2 [expr {$x2 - 0.1}] [expr {min($y_via, $y_mid)}] [expr {$x2 + 0.1}] [expr {max($y_via, $y_mid)}]
+                strip_via $a 1 $y_via
+                set x_rail [lindex [strip $switch 0] 0]
+                rect m2 [expr {$x_rail - 0.1}] [expr {$y_via - 0.1}] [expr {$x1 + 0.1}] [expr {$y_via + 0.1}]
+                rect m2 [expr {$x_rail - 0.1}] [expr {min($y_via, $y_mid)}] [expr {$x_rail + 0.1}] [expr {max($y_via, $y_mid)}]
+                via 1 $x_rail $y_mid v v
+                continue
+            }
             rect m1 [expr {$x1 - 0.13}] [expr {max($a1, $a2)}] [expr {$x2 + 0.13}] [expr {min($b1, $b2)}]
             strip_via $a 1 $y_via
             rect m2 [expr {$x1 - 0.1}] [expr {min($y_via, $y_mid)}] [expr {$x1 + 0.1}] [expr {max($y_via, $y_mid)}]
@@ -556,7 +569,8 @@ proc draw_node {name mode} {
 }
 
 # Draw the slices
-draw_stage
+draw_stage gro_stage 0
+draw_stage gro_stage_read 1
 draw_dummy
 foreach mode {even odd trigger} { draw_node node_$mode $mode }
 
@@ -837,7 +851,7 @@ foreach row {top bottom} {
             place gro_dummy $x 0 $orient dummy_${row}_[expr {$column + 1}]
             continue
         }
-        place gro_stage $x 0 $orient stage$stage
+        place [expr {$stage == 0 ? "gro_stage_read" : "gro_stage"}] $x 0 $orient stage$stage
         set node [expr {$stage == 0 ? "node_trigger" : ($stage % 2 == 0 ? "node_even" : "node_odd")}]
         place $node $x 0 $orient stage${stage}_node
     }

@@ -1,10 +1,12 @@
 * Gated multipath ring oscillator core
 .subckt osc_ring en en_b ring_rst p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 s VDD VSS
+.include gro_drive.sp
 .include gro_stage.sp
+.include gro_stage_read.sp
 .include schmitt.sp
 
 * Ring stages, each node driven from one, three and five nodes back
-Xstage0 p14 p12 p10 p0 tap0 en en_b VDD VSS gro_stage
+Xstage0 p14 p12 p10 p0 tap0 en en_b VDD VSS gro_stage_read
 Xstage1 p0 p13 p11 p1 tap1 en en_b VDD VSS gro_stage
 Xstage2 p1 p14 p12 p2 tap2 en en_b VDD VSS gro_stage
 Xstage3 p2 p0 p13 p3 tap3 en en_b VDD VSS gro_stage
@@ -58,7 +60,7 @@ XMRN14 p14 ring_rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the gated ri
 XMRP14 p14 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ dummy
 
 * Read p0
-* The tap inverter of stage 0 and this latch make the Schmitt trigger. The tap inverter stops with the ring, while the latch, the buffers below and the counter run on, so an edge of s that has begun at a freeze still reaches the counter.
+* The tap inverter of stage 0 and this latch make the Schmitt trigger. The tap inverter sits on the supplies and follows p0 while the ring is frozen, and the latch, the buffers below and the counter run on, so the count settles to agree with p0.
 Xtrigger tap0 trigger ring_rst_b VDD VSS schmitt
 
 * Buffer the trigger output

@@ -59,6 +59,12 @@ On the extracted core the same bench gives 104.5 uA (pulse_gen 39.8, osc 47.7, c
 
 **Restarts from a high trigger lost counts on the extracted core.** In the convert bench at ss, with the old step clock, two of the eight 2.000 ns codes came out a whole ring period low (-22.54 LSB). A copy of the deck with 5 ps steps lost two counts in 4 of its 9 windows, each one restarted with p0 and s high, and none in the windows restarted with s low. A restart bench of the extracted osc with its readout and counter (six 2.2 ns windows, 5 ps steps) lost counts on all 4 restarts from s high and on none of 2 from s low. At ss the trigger chain takes about as long to swing as p0 stays low, so in the running ring no node of the chain reaches its rail, and each pulse starts from the partial swing of the one before. At a fall of p0 in the running ring the trigger stood at 0.887 V and still rising, and the next inverter at 0.925 V and still falling. After a rest with s high every node starts at its rail instead, with the trigger settled at 1.078 V, and the rising tap pushed it to 1.168 V. The trigger then crossed mid-rail 327 to 329 ps after the fall of p0 instead of 272 to 300 ps, p0 rose again at 337 ps and pulled it back at 0.17 V, the next inverter peaked at 0.64 to 0.66 V, and s stayed at or above 0.84 V. Stage 0's gated rails were back at their levels within 100 ps of the restart, so they were not the cause. The tap inverter is now 0.6 um and 0.3 um wide in every stage, so that every node keeps the same load, and the trigger's long keeper NMOS is 1.5 um long instead of 3 um, which keeps the hysteresis above 160 mV at ff. In the restart bench on a copy of the extraction with these sizes, no count was lost at ss (19 rises), every first pulse reached the rails at tt and ss, and the ring's period at ss grew by 3.7% (673 to 698 ps). A narrow own supply for stage 0's tap lost 19 of 20 counts at ss, and a larger inverter after the trigger loaded the tap and lost 17 of 19, so neither was kept.
 
+**A restart from a freeze just after p0 rises lost a count.** On the extracted core with the doubled taps, the convert bench lost one count in eight conversions at tt and at ss, and the boundary bench two at each corner, every one at a restart from a freeze at phase 3 or 4 with sb low. In a rerun of the convert deck at ss that saved the trigger's nodes, the window that closed at 432.066 ns froze p0 at 0.99 V while stage 0's tap was falling through 0.82 V, with the trigger still low. During the 17.8 ns freeze the latch's feedback pulled the tap back to 1.08 V, because the tap inverter had lost its gated rails. When the next window opened at 449.851 ns, the tap fell again and the trigger rose to 0.54 V at 450.128 ns, but p0 was already falling (0.70 V), so the tap rose again by 450.318 ns and the trigger fell back after peaking at 0.94 V. s never rose above 0.06 V, and the counter missed the edge. Stage 0 is now a reading copy of the stage (spice/gro_stage_read.sp) whose tap inverter sits on VSS and VDD, so the tap follows p0 while the ring is frozen and a begun edge finishes in the trigger. The switches, drivers and tap gate are those of every stage, so p0's load is unchanged. A restart deck of the extracted osc with its readout buffers, counter and enable drivers, outside CI, ran 45 windows, each a 45th of a period longer than a whole number of periods, so that the freezes walk through one period in 45 steps, with 2.5 ns freezes. It counted the rises of p0 and of s. With the tap on the gated rails s missed 3 of 43 rises at ss and 2 of 89 at tt, and at ss a window that froze p0 at 0.93 V with the tap at 0.83 V left the tap at 1.03 V and the trigger low 1.5 ns later. With the tap on the supplies s missed none at ss, tt or ff, and a window that froze p0 at 0.99 V with the tap at 0.66 V left the tap at 0.00 V and the trigger at 1.08 V. The supply current while frozen rose only where p0 froze near mid-rail, to at most 20.7 uA against 12.5 uA at tt, with the median 2.8 uA. The schmitt bench now resets p0 with the ring's reset device, because the trigger clears only once p0 has fallen.
+
+**The idle_ring bench read sb high after a set at ss.** In the CI run of ee9f910, three of the five sets at ss that began with s high left sb at 1.08 V, against at most 0.1 V. In a rerun of the deck at ss on the core with stage 0's tap on the supplies, with the trigger's nodes saved, the set that began at 9.84 ns pulled p0 from 1.16 V to 0.02 V by 10.8 ns, and the trigger and s followed p0 down to 0.04 V and 0 V by 11.3 ns. The readout buffer of s, which follows s while the ring is frozen, still had its input stage's node at 0.62 V at 11.3 ns, when the bench read sb 0.4 ns after s fell, and sb read 1.08 V. The buffer's starved input stage takes about a nanosecond there, and the 1 ns sets were far shorter than the logic's, which last a reference period. What the ring needs is s low before it restarts. The bench now holds each set for 2 ns and reads sb 1.5 ns after it, half a nanosecond before the next run, and `signoff sim signoff/khogro.toml idle_ring --corner ss` reads 0.08 uV after every set. The sets on the earlier core, whose reset pulled the tap high directly, were not traced.
+
+**The boundary bench reads no odd phase in the falling half period.** In the sign-off run of 2026-12-21 with stage 0's tap on the supplies, the window readings at ss visited 20 of the 30 phases. From phase 15 on they read only even phases (16, 18 and so on to 28), and the thermometer code changed by two nodes at a time, so two windows that ended 0.75 raw step apart read the same phase. In an osc-level deck at ss outside CI, with the extracted osc, its readout buffers and counter, the ring was frozen from a reset after windows one raw step apart. Five to seven nodes stood between 0.15 V and 0.95 V at every freeze, and they kept moving by up to 0.13 V in the 2.5 ns after it. Between two windows one raw step apart, p3 (rising, read by an odd buffer) moved from 0.52 V to 0.60 V at the reading and p4 (falling, read by an even buffer) from 0.65 V to 0.43 V, so both passed their buffers' thresholds within the same step and phase 18 was not read. Of the nine falling-half phases that the deck swept, 18 and 20 were not read, and of the fifteen rising-half phases only phase 3. The cause is not traced yet. The buffers' two thresholds stand at different distances from mid-rail (0.50 V and 0.66 V at tt), and rising and falling edges of the frozen ring have different slopes, which would move odd and even readings apart by different amounts in the two halves, but no run has shown that this is the mechanism. Until it is, the falling half reads with two raw steps of resolution.
+
 **The hold search found no step at the wrap between the half periods.** At ff and 85 C on the extracted core, a map of the hold bench with a 5 ns gap read phase 14 for every second window from 0.970 to 0.994 ns. That is about 28 ps, or 2.6 raw steps of 10.6 ps, so the search's first interval of 16 ps could miss every step. The frozen edge spreads over about five nodes, and each node's level at the reading changes by only 8 to 16 mV for each picosecond of window. Even buffers read a node as changed above about 0.47 V, and odd buffers read it as changed below about 0.78 V. At the wrap, phase 14 therefore begins when p14 rises past 0.47 V at 0.968 ns and ends only when p0 falls below it at 0.996 ns, although p0 passes mid-rail 11 ps before p14 does. The hold bench now moves its first interval down or up, doubling the move each time and at most a fixed number of times, until the phase steps, and only then halves it. It reads every run at its end, because frozen nodes keep moving, and it tries windows beside a reading that is still between the rails. It also decodes the phase as the logic does, by the count of ones and the nearer half period, where it had taken the half from p0 alone. With these changes `signoff sim signoff/khogro.toml hold --corner ff --at temp=85` finds the step at 1.0105 ns after both gaps and gives a drift of 0.000 LSB, within its resolution of 0.033 LSB, in 8 transients.
 
 ## Counter
@@ -111,12 +117,13 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | counter | counter_count, counter_carry | met, ripple 1.81 ns | met, ripple 0.74 ns | met, ripple 1.09 ns |
 | rdbuf | readout_level | 0.504 V, missed | met | met |
 | schmitt | schmitt_hysteresis | 0.455 V | 0.148 V | 0.158 V |
+| schmitt, stage 0's tap on the supplies | schmitt_hysteresis, worst of 8 samples | 0.379 V, 0.354 V | 0.109 V, 0.104 V | 0.126 V, 0.117 V |
 | pulse_gen | enable_skew | 5.14 ps, missed | 0.42 ps | 1.00 ps |
 | pulse_gen | short_window_linearity | 60.8 ps, missed | 4.2 ps | 14.9 ps, missed |
 | pulse_gen | settle_delay, window_linearity | met | met | met |
 | ring | stage_delay | 25.7 ps | 11.6 ps | 16.5 ps |
 
-The readout buffer's miss is listed under "Open" with its cause. The enable skew at ss and -20 C is 0.14 ps over its limit, and the short-window error is the one listed under "Gate pulse". Both stand in `signoff/pending`.
+With stage 0's tap on the supplies, the tap overcomes the trigger's feedback sooner, so the hysteresis is lower and at ff, 1.32 V and 85 C it stands only 4 mV above its 100 mV limit in the worst of the 8 mismatch samples (`signoff sim signoff/khogro.toml schmitt --corner ff --at vdd=1.32 --at temp=85`). The readout buffer's miss is listed under "Open" with its cause. The enable skew at ss and -20 C is 0.14 ps over its limit, and the short-window error is the one listed under "Gate pulse". Both stand in `signoff/pending`.
 
 ## Simulation
 
@@ -232,11 +239,7 @@ The picture doc/osc_layout.png is drawn from build/layout/osc.gds by `klayout -z
 
 ## Open
 
-**ring_rst no longer forces a high trigger low at ss.** In the idle_ring bench of the CI run of ee9f910, on the extracted core with the doubled taps and the 1.5 um keeper, the three ring_rst pulses at ss that began with s high all left s at 1.08 V, and the two that began low left it low. At tt and ff the row is met. The bench had not run on this core before, and the cause is not traced yet.
-
-**A restart from a freeze just after p0 rises loses a count.** On the extracted core with the doubled taps, the convert bench lost one count in eight conversions at tt and at ss, and the boundary bench two at each corner, every one at a restart from a freeze at phase 3 or 4 with sb low. In a rerun of the convert deck at ss that saved the trigger's nodes, the window that closed at 432.066 ns froze p0 at 0.99 V while stage 0's tap was falling through 0.82 V, with the trigger still low. During the 17.8 ns freeze the tap went back to 1.08 V. When the next window opened at 449.851 ns, the tap fell again and the trigger rose to 0.54 V at 450.128 ns, but p0 was already falling (0.70 V), so the tap rose again by 450.318 ns and the trigger fell back after peaking at 0.94 V. s never rose above 0.06 V, and the counter missed the edge. The fix needs the pending edge to survive the freeze, either by holding the tap where it was frozen or by letting the trigger complete it while frozen, and is not found yet.
-
-**p0 moves after the freeze, because the Schmitt trigger's latch drains stage 0's gated rails through the tap inverter.** In a hold run at ff and 85 C with a 25 ns gap and a 0.990 ns window, p0 shared its charge with stage 0's gated low rail, which rose from 0.08 V to 0.64 V within 0.2 ns, and p0 then fell 70 mV in the last nanosecond while every other node moved 24 mV or less. The latch held the tap at 0.15 V with p0 0.40 V above it, and stage 0's gated high rail fell from 1.37 V to 0.93 V. During the gap, with the tap held high, p0 rose 368 mV between 5 and 24.5 ns, against at most 52 mV on any other node. In a copy of the extraction with stage 0's tap on gated rails of its own (a 0.6 um header on en_b and a 0.3 um footer on en), p0 moved 39 mV during the gap and 20 mV in the last nanosecond after the freeze, and the hold search gave -0.033 LSB. The drift row is met without that change. In the restart bench the same own supply lost edges that began 13 to 67 ps before a freeze, because its small rails collapse at once, so the tap stays on stage 0's rails. With the doubled taps, the restart bench at ff still counted 1 or 2 extra periods, from p0 drifting by up to 0.78 V in a 10 ns freeze, and one low p0 drifted above the trigger's rising threshold. Turning the latch's feedback off while the ring is frozen held p0 within 0.08 V, but let the trigger fall from high during a 10 ns freeze in the Schmitt bench at ff. The drift while frozen needs a way to keep the trigger regenerative without holding stage 0's rails, which is not found yet.
+**p0 moves after the freeze, because the Schmitt trigger's latch drains stage 0's gated rails through the tap inverter.** In a hold run at ff and 85 C with a 25 ns gap and a 0.990 ns window, p0 shared its charge with stage 0's gated low rail, which rose from 0.08 V to 0.64 V within 0.2 ns, and p0 then fell 70 mV in the last nanosecond while every other node moved 24 mV or less. The latch held the tap at 0.15 V with p0 0.40 V above it, and stage 0's gated high rail fell from 1.37 V to 0.93 V. During the gap, with the tap held high, p0 rose 368 mV between 5 and 24.5 ns, against at most 52 mV on any other node. In a copy of the extraction with stage 0's tap on gated rails of its own (a 0.6 um header on en_b and a 0.3 um footer on en), p0 moved 39 mV during the gap and 20 mV in the last nanosecond after the freeze, and the hold search gave -0.033 LSB. The drift row is met without that change. In the restart bench the same own supply lost edges that began 13 to 67 ps before a freeze, because its small rails collapse at once, so the tap stays on stage 0's rails. With the doubled taps, the restart bench at ff still counted 1 or 2 extra periods, from p0 drifting by up to 0.78 V in a 10 ns freeze, and one low p0 drifted above the trigger's rising threshold. Turning the latch's feedback off while the ring is frozen held p0 within 0.08 V, but let the trigger fall from high during a 10 ns freeze in the Schmitt bench at ff. The drift while frozen needs a way to keep the trigger regenerative without holding stage 0's rails, which is not found yet. Stage 0's tap now sits on the supplies (see "A restart from a freeze just after p0 rises lost a count"), so the latch no longer reaches stage 0's gated rails. In the sign-off run of 2026-12-21 the hold search gives -0.033 LSB and the boundary bench gains no count at ff. The hold run with a 25 ns gap that measured p0's movement has not been repeated on this core.
 
 **The readout buffer resolves slowly at its threshold at ss and -20 C.** In the rdbuf bench at ss and -20 C, a frozen input at the upper threshold (0.567 V) flipped the output 1.9 ns after the level was applied, so the sample at the end of the 2 ns step read 0.50 V from a rail against the 0.1 V of row `readout_level`. At ff and 85 C, at 1.32 V and at 1.08 V, the row is met. A ring node frozen that close to the threshold is read late in the settle window, and the decode then sees a bubble.
 
