@@ -168,7 +168,7 @@ The convert and boundary benches now run at reltol 1e-3, chgtol 1e-16, trtol 4 a
 
 ## Layout
 
-The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core was 69.5 by 17.7 um (1229 um²). With the tap inverters doubled and the trigger's keeper shortened (see "Ring and readout"), it is 67.6 by 17.7 um (1195 um²), and `signoff run signoff/osc.toml --only drc,lvs` passes DRC and LVS. The ring bench on that extraction (`signoff sim signoff/osc.toml ring`) gives a worst stage of 29.7 ps at ss and -20 C, 18.1 ps at tt and 27 C and 12.8 ps at ff and 85 C, with trigger swings of 1.22, 1.28 and 1.38 V. The tables below were measured on the core before that change. layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
+The drawn core folds the ring into two rows of slices about a shared VSS rail, stages 0 to 7 on top and 14 to 8 below, with dummy slices at the row ends and the Schmitt trigger to the left. Stage 0's slice is the reading cell, gro_stage_read, which differs from the others only in taking its tap's sources on Metal2 to the first strips of the footer and header, which rise to VSS and VDD. The 15 node tracks run over both rows in a band of levels 0.6 um apart, Metal4 and Metal5 in turn, and every pin drops to its track on Metal3. A slice is 4.77 um wide and 7.46 um tall, and the core was 69.5 by 17.7 um (1229 um²). With the tap inverters doubled and the trigger's keeper shortened (see "Ring and readout"), it is 67.6 by 17.7 um (1195 um²), and `signoff run signoff/osc.toml --only drc,lvs` passes DRC and LVS. The ring bench on that extraction (`signoff sim signoff/osc.toml ring`) gives a worst stage of 29.7 ps at ss and -20 C, 18.1 ps at tt and 27 C and 12.8 ps at ff and 85 C, with trigger swings of 1.22, 1.28 and 1.38 V. The tables below were measured on the core before that change. layout/osc.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/layout/osc.gds.
 
 The osc configuration (`signoff run signoff/osc.toml -j 2`) passes on this layout: DRC finds no violation, LVS matches 193 devices and 21 ports against the schematic without wire loads, and LVS refuses the planted layout fault. The extraction carries 5.8 to 7.7 fF on each ring node (229 fF of wiring in all). The ring bench on the extracted ring gives these stage delays, the worst stage and edge and the mean (period over 30), without mismatch.
 
