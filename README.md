@@ -28,7 +28,7 @@ The calibration edges are launched inside the analog core and pass through the s
 
 ## Results
 
-Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is `signoff run signoff/khogro.toml` of 2026-12-21 on the sources of this commit, which took 90 minutes on 8 cores. "osc run" is `signoff run signoff/osc.toml` of the same day, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
+Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is `signoff run signoff/khogro.toml` of 2026-12-21 on the sources of this commit, which took 90 minutes on 8 cores. The clean-clone `.ci/run` of commit 92ea825 gave the same figures for every bench it shares with that run and took 6404 s. "osc run" is `signoff run signoff/osc.toml` of the same day, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
