@@ -61,6 +61,8 @@ Xcore start stop low low low low ring_rst
 .ic v(xcore.q5)=0 v(xcore.xcnt.qn5)={vdd} v(xcore.xcnt.x5.n1)=0 v(xcore.xcnt.x5.n2)=0
 .ic v(xcore.q6)={vdd} v(xcore.xcnt.qn6)=0 v(xcore.xcnt.x6.n1)=0 v(xcore.xcnt.x6.n2)={vdd}
 .ic v(xcore.q7)={vdd} v(xcore.xcnt.qn7)=0 v(xcore.xcnt.x7.n1)={vdd} v(xcore.xcnt.x7.n2)={vdd}
+* Set the first stage's clock buffer too, or from zero volts its output rises at once and clocks stage 0
+.ic v(xcore.xcnt.s_bar)={vdd} v(xcore.xcnt.clock0)=0
 
 * readout loads, one kit cell input each
 Xload_ph0 nc_ph0 ph0 VDD 0 sg13g2_inv_1

@@ -32,6 +32,18 @@ Xcore start stop cal_start_d cal_stop_d cal_sel ref_clk ring_rst
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 sb done tog VDD 0 khogro_core
 
+* Start the counter at 255, with q0 high
+* A count that starts with q0 high makes stage 0's first toggle the rising qn0, which needs the longer pulse of s,
+* and the first calibration window comes after the ring reset that rst_n holds from power-up.
+.ic v(xcore.q0)={vdd} v(xcore.xcnt.qn0)=0 v(xcore.xcnt.x0.n1)={vdd} v(xcore.xcnt.x0.n2)={vdd}
+.ic v(xcore.q1)={vdd} v(xcore.xcnt.qn1)=0 v(xcore.xcnt.x1.n1)={vdd} v(xcore.xcnt.x1.n2)={vdd}
+.ic v(xcore.q2)={vdd} v(xcore.xcnt.qn2)=0 v(xcore.xcnt.x2.n1)={vdd} v(xcore.xcnt.x2.n2)={vdd}
+.ic v(xcore.q3)={vdd} v(xcore.xcnt.qn3)=0 v(xcore.xcnt.x3.n1)={vdd} v(xcore.xcnt.x3.n2)={vdd}
+.ic v(xcore.q4)={vdd} v(xcore.xcnt.qn4)=0 v(xcore.xcnt.x4.n1)={vdd} v(xcore.xcnt.x4.n2)={vdd}
+.ic v(xcore.q5)={vdd} v(xcore.xcnt.qn5)=0 v(xcore.xcnt.x5.n1)={vdd} v(xcore.xcnt.x5.n2)={vdd}
+.ic v(xcore.q6)={vdd} v(xcore.xcnt.qn6)=0 v(xcore.xcnt.x6.n1)={vdd} v(xcore.xcnt.x6.n2)={vdd}
+.ic v(xcore.q7)={vdd} v(xcore.xcnt.qn7)=0 v(xcore.xcnt.x7.n1)={vdd} v(xcore.xcnt.x7.n2)={vdd}
+
 * readout loads, one kit cell input each
 Xload_ph0 nc_ph0 ph0 VDD 0 sg13g2_inv_1
 Xload_ph1 nc_ph1 ph1 VDD 0 sg13g2_inv_1
@@ -80,10 +92,15 @@ Xcal_sel_buffer cal_sel cal_sel_logic VDD 0 sg13g2_buf_2
 Xcal_start_buffer cal_start_d cal_start_logic VDD 0 sg13g2_buf_2
 Xcal_stop_buffer cal_stop_d cal_stop_logic VDD 0 sg13g2_buf_2
 
+* Hold the logic's outputs at their reset levels in the operating point
+* The bridges give mid-rail before the logic's first step, and the operating point then failed and fell back to
+* a transient one.
+.ic v(ring_rst)={vdd} v(cal_sel)={vdd} v(cal_start_d)=0 v(cal_stop_d)=0
+
 .control
 set num_threads=1
 save v(VDD) v(xcore.en) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
-* Start from zero volts, because the operating point of the held ring and latches fails to converge when cold
+* Start from the operating point with rst_n low, as a chip does after a power-up that holds it
 * Let the truncation error set the steps, with chgtol at 1e-16 C
 * The default chgtol of 1e-14 C is larger than any charge on a ring node, so the error control saw nothing and
 * left the running ring at 33 ps steps. At 1e-16 C with the trapezoidal rule and trtol 4, the ring's period is
@@ -92,7 +109,7 @@ save v(VDD) v(xcore.en) v(valid) v(cal_done) v(code0) v(code1) v(code2) v(code3)
 set xtrtol=4
 option reltol=1e-3 chgtol=1e-16 trtol=4 method=trap
 * Allow 200 ps steps while the ring is frozen, because the error control shortens them wherever a node moves
-tran 1p 645n 0 200p uic
+tran 1p 645n 0 200p
 
 * calibration time from reset release
 let vhalf = v(VDD)[0] / 2

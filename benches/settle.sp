@@ -35,6 +35,8 @@ Xload_q7 nc_q7 cnt7 VDD 0 sg13g2_inv_1
 .ic v(q5)={vdd} v(xcount.qn5)=0 v(xcount.x5.n1)={vdd} v(xcount.x5.n2)={vdd}
 .ic v(q6)={vdd} v(xcount.qn6)=0 v(xcount.x6.n1)={vdd} v(xcount.x6.n2)={vdd}
 .ic v(q7)={vdd} v(xcount.qn7)=0 v(xcount.x7.n1)={vdd} v(xcount.x7.n2)={vdd}
+* Set the first stage's clock buffer too, or from zero volts its output rises at once and clocks stage 0
+.ic v(xcount.s_bar)={vdd} v(xcount.clock0)=0
 
 .control
 set num_threads=1

@@ -159,3 +159,20 @@ The third table holds the findings of the review of the first transistor-level l
      - The request is taken at a settled edge or forced at the next edge, where the logic closes the gate with ``ring_rst`` and drops input windows until ``cal_done``.
      - Logic testbench case of ``cal_req`` during straddling windows (calibration 73 ns after the request). The whole-circuit run with a request among such windows is not built yet.
 
+
+The fourth table holds faults found in runs after the corners landing.
+
+.. list-table:: Later runs
+   :header-rows: 1
+   :widths: 4 30 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - From a held ring reset with q0 high, stage 0 missed the narrow first pulses of s at ss, so a calibration window lost up to two counts.
+     - high
+     - A buffer clocks stage 0.
+     - ``restart_count`` bench; ``convert`` from the operating point.

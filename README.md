@@ -20,7 +20,7 @@ The calibration edges are launched inside the analog core and pass through the s
 |---|---|---|
 | pulse_gen | `spice/pulse_gen.sp` with `spice/launch_flop.sp` and `spice/edge_mux.sp` | Matched launch flip-flops on the falling edge of `ref_clk`, matched multiplexers, the edge gate with its clear, the settle flag `done` and the window toggle `tog`. |
 | osc | `spice/osc.sp` with `spice/gro_stage.sp`, `spice/gro_stage_read.sp` and `spice/schmitt.sp`, drawn by `layout/osc.tcl` | 15 stages, each driven from one, three and five nodes back behind its own header and footer, a tap inverter on every stage, the ring reset and the Schmitt trigger on stage 0's tap, which alone sits on the supplies. Every bench simulates the drawn core's extraction. |
-| cnt8 | `spice/cnt8.sp` with `spice/tspc_tff.sp` | 8-bit TSPC ripple counter on the rising edges of `s`. |
+| cnt8 | `spice/cnt8.sp` with `spice/tspc_tff.sp` | 8-bit TSPC ripple counter on the rising edges of `s`, whose first stage is clocked through a two-inverter buffer, so that the narrow first pulse of `s` after a ring reset toggles it. |
 | rdbuf | `spice/rdbuf.sp` | Readout buffer with a full-level output for any frozen input, held while the ring runs and set to one state so that each reading resolves afresh. |
 | khogro_core | `spice/khogro_core.sp` | Instantiates the four blocks and 26 readout buffers. |
 | khogro_logic | `rtl/khogro_logic.sv` with `rtl/khogro_reading.sv` | Phase decode, merge of count and phase, capture on `done`, calibration, idle park, scaling and raw mode. |

@@ -28,7 +28,7 @@ Each note records a failure met while the converter was designed, its cause and 
 
 **Frozen nodes near mid-rail drew microamperes through the Schmitt trigger.** The trigger is switched off with the ring, and a keeper holds its output while it is off. An always-on keeper had pulled the falling threshold to 0.04 V at ss and -20 C, so the keeper is switched off while the ring runs.
 
-**The operating point failed at -20 C.** A held ring, the counter's dynamic nodes and the bistable readout buffers leave nodes with almost no leakage to define them. The benches that hold the ring or the counter start from zero volts (`uic`) and reset the ring first.
+**The operating point failed at -20 C.** A held ring, the counter's dynamic nodes and the bistable readout buffers leave nodes with almost no leakage to define them. The boundary, idle-ring, current and settle benches start from zero volts (`uic`) and reset the ring first. The restart and convert benches start from the operating point with the ring reset held and the counter set, because a start from zero volts hides the narrow first pulse of s (see "The first pulse of s after a held ring reset lost counts at ss"). Their operating points converge at tt, ss and ff and at ss and -20 C. The convert bench holds the logic's outputs at their reset levels in the operating point, because its bridges give mid-rail before the logic's first step, and the operating point then failed and fell back to a transient one.
 
 **The first readout buffer was slow (0.6 to 6 ns).** Its long-channel current limiters sat beside the input stage's output and loaded it. The limiters now sit on the rail side, with bypasses that the buffer's own state closes.
 
@@ -60,6 +60,22 @@ On the extracted core the same bench gives 104.5 uA (pulse_gen 39.8, osc 47.7, c
 **Restarts from a high trigger lost counts on the extracted core.** In the convert bench at ss, with the old step clock, two of the eight 2.000 ns codes came out a whole ring period low (-22.54 LSB). A copy of the deck with 5 ps steps lost two counts in 4 of its 9 windows, each one restarted with p0 and s high, and none in the windows restarted with s low. A restart bench of the extracted osc with its readout and counter (six 2.2 ns windows, 5 ps steps) lost counts on all 4 restarts from s high and on none of 2 from s low. At ss the trigger chain takes about as long to swing as p0 stays low, so in the running ring no node of the chain reaches its rail, and each pulse starts from the partial swing of the one before. At a fall of p0 in the running ring the trigger stood at 0.887 V and still rising, and the next inverter at 0.925 V and still falling. After a rest with s high every node starts at its rail instead, with the trigger settled at 1.078 V, and the rising tap pushed it to 1.168 V. The trigger then crossed mid-rail 327 to 329 ps after the fall of p0 instead of 272 to 300 ps, p0 rose again at 337 ps and pulled it back at 0.17 V, the next inverter peaked at 0.64 to 0.66 V, and s stayed at or above 0.84 V. Stage 0's gated rails were back at their levels within 100 ps of the restart, so they were not the cause. The tap inverter is now 0.6 um and 0.3 um wide in every stage, so that every node keeps the same load, and the trigger's long keeper NMOS is 1.5 um long instead of 3 um, which keeps the hysteresis above 160 mV at ff. In the restart bench on a copy of the extraction with these sizes, no count was lost at ss (19 rises), every first pulse reached the rails at tt and ss, and the ring's period at ss grew by 3.7% (673 to 698 ps). A narrow own supply for stage 0's tap lost 19 of 20 counts at ss, and a larger inverter after the trigger loaded the tap and lost 17 of 19, so neither was kept.
 
 **A restart from a freeze just after p0 rises lost a count.** On the extracted core with the doubled taps, the convert bench lost one count in eight conversions at tt and at ss, and the boundary bench two at each corner, every one at a restart from a freeze at phase 3 or 4 with sb low. In a rerun of the convert deck at ss that saved the trigger's nodes, the window that closed at 432.066 ns froze p0 at 0.99 V while stage 0's tap was falling through 0.82 V, with the trigger still low. During the 17.8 ns freeze the latch's feedback pulled the tap back to 1.08 V, because the tap inverter had lost its gated rails. When the next window opened at 449.851 ns, the tap fell again and the trigger rose to 0.54 V at 450.128 ns, but p0 was already falling (0.70 V), so the tap rose again by 450.318 ns and the trigger fell back after peaking at 0.94 V. s never rose above 0.06 V, and the counter missed the edge. Stage 0 is now a reading copy of the stage (spice/gro_stage_read.sp) whose tap inverter sits on VSS and VDD, so the tap follows p0 while the ring is frozen and a begun edge finishes in the trigger. The switches, drivers and tap gate are those of every stage, so p0's load is unchanged. A restart deck of the extracted osc with its readout buffers, counter and enable drivers, outside CI, ran 45 windows, each a 45th of a period longer than a whole number of periods, so that the freezes walk through one period in 45 steps, with 2.5 ns freezes. It counted the rises of p0 and of s. With the tap on the gated rails s missed 3 of 43 rises at ss and 2 of 89 at tt, and at ss a window that froze p0 at 0.93 V with the tap at 0.83 V left the tap at 1.03 V and the trigger low 1.5 ns later. With the tap on the supplies s missed none at ss, tt or ff, and a window that froze p0 at 0.99 V with the tap at 0.66 V left the tap at 0.00 V and the trigger at 1.08 V. The supply current while frozen rose only where p0 froze near mid-rail, to at most 20.7 uA against 12.5 uA at tt, with the median 2.8 uA. The schmitt bench now resets p0 with the ring's reset device, because the trigger clears only once p0 has fallen.
+
+**The first pulse of s after a held ring reset lost counts at ss.** After a ring reset held with q0 high, the first 20 ns calibration window at ss counted 27 of its 29 rises of s at 85 C and 28 at -20 C, which leaves the calibration's 20 ns sum short by one or two ring periods (copies of the convert deck from its operating point, run to the end of that window outside CI). The restart bench shows it on the extracted core from its operating point (`signoff sim signoff/khogro.toml restart_count --corner ss` on the previous counter: 27 of 29). In a copy of that deck at ss and 85 C that saved stage 0's nodes, the first pulse of s stayed above half supply for 189 ps and peaked at 0.99 V, where the next ones lasted 241 to 247 ps and peaked at 1.11 to 1.17 V. Stage 0 raises qn0 in two steps, n2 falling through the clock and n1 devices and then qn0 rising through its pull-up. The node between those two devices rests at 0.91 V (replay deck below), so n2 began to fall only about 50 ps after s crossed half supply. It reached 0.18 V, and qn0 peaked at 0.70 V before s fell and precharged n2, which left the stage half toggled. The stage's 2.4 um of clock gates also loaded s, which held the pulse's peak under the rail. A two-inverter buffer in cnt8 now clocks stage 0, so s carries 1.2 um of gates. With it the first pulse peaks at 1.05 V, and the restart bench counts every rise at tt, ss and ff and at ss and -20 C. From a start at zero volts (`uic`) the first pulse came out 11 ps wider and the previous counter counted it, so the restart and convert benches start from the operating point.
+
+The attempts were compared outside CI in a deck that replays the recorded first pulse of the trigger's buffer node at ss and 85 C, time-scaled about its centre, through the osc's output inverter and the extracted wiring of s into cnt8 and its readout buffers. The figure is the smallest scale of the recorded pulse that stage 0 still counts from q0 high, so a figure above 1 loses the measured pulse. The counter bench's deck ran the burst of row `counter_count` (5.9 GHz at ff, 2.5 GHz at ss) and faster bursts for margin.
+
+| Attempt | Change | Smallest scale counted, ss and 85 C | Counter bench |
+|---|---|---|---|
+| start | none | 1.06 | met, and at 2.8 GHz at ss |
+| 1 | stage 0's n2 pull-down devices 1.0 um, its qn0 pull-up 2.0 um | 1.08 | not run |
+| 2 | clock device moved to the top of n2's stack | 0.89 | with a buffer, 129 counts off at 5.9 GHz at ff |
+| 3 | n2 latched by its own inverter once it falls, precharge held until n1 falls | 0.85 | counted right in a running ring at six corners, but a variant with a 0.3 um precharge stack gained 4 counts at tt |
+| 4 | buffer, first inverter 0.6 um and 0.3 um wide, second 0.4 um and 1.2 um | 0.63 | 125 counts off at 5.9 GHz at ff |
+| 5 | buffer, first inverter 0.6 um and 0.6 um, second 0.6 um and 1.2 um | 0.78 | 18 counts off at 2.5 GHz at ss |
+| 6 | as 5 with the second inverter's NMOS 1.0 um | 0.83, and 0.88 at -20 C | met at 5.9 and 6.6 GHz at ff and at 2.5 GHz at ss |
+
+Attempt 6 is built, and the flip-flop cell is unchanged. The same deck gives 0.65 at tt and 0.6 at ff. A buffer that rises faster than it falls widens the pulse that stage 0 sees, but it shortens the low phase, in which stage 0 precharges n2, and the fast bursts then failed. Attempt 6 costs the counter speed at ss, where a 2.65 GHz burst lost 114 counts and the previous counter counted 2.8 GHz. The row's 2.5 GHz is still 1.7 times the extracted ring's frequency at ss (a period of about 700 ps).
 
 **The idle_ring bench read sb high after a set at ss.** In the CI run of ee9f910, three of the five sets at ss that began with s high left sb at 1.08 V, against at most 0.1 V. In a rerun of the deck at ss on the core with stage 0's tap on the supplies, with the trigger's nodes saved, the set that began at 9.84 ns pulled p0 from 1.16 V to 0.02 V by 10.8 ns, and the trigger and s followed p0 down to 0.04 V and 0 V by 11.3 ns. The readout buffer of s, which follows s while the ring is frozen, still had its input stage's node at 0.62 V at 11.3 ns, when the bench read sb 0.4 ns after s fell, and sb read 1.08 V. The buffer's starved input stage takes about a nanosecond there, and the 1 ns sets were far shorter than the logic's, which last a reference period. What the ring needs is s low before it restarts. The bench now holds each set for 2 ns and reads sb 1.5 ns after it, half a nanosecond before the next run, and `signoff sim signoff/khogro.toml idle_ring --corner ss` reads 0.08 uV after every set. The sets on the earlier core, whose reset pulled the tap high directly, were not traced.
 
