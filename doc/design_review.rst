@@ -176,3 +176,8 @@ The fourth table holds faults found in runs after the corners landing.
      - high
      - A buffer clocks stage 0.
      - ``restart_count`` bench; ``convert`` from the operating point.
+   * - F2
+     - The documents left out the leakage's freeze phase, recalibration, idle parks, rst_n in simulation and the gate's effect on inl.
+     - medium
+     - The README and the pending list state them.
+     - Documents only, no run.

@@ -1,6 +1,6 @@
 # khogro
 
-khogro is a self-calibrating gated-ring-oscillator time-to-digital converter for the all-digital PLL of a wearable radio. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V and converts the interval between a start edge and a stop edge into a code with a fixed 30 ps LSB. A 15-stage multipath ring runs only while a gate pulse is high, and its header and footer switches freeze its phase between windows. A gain and offset calibration against the 50 MHz reference runs after reset and on request.
+khogro is a self-calibrating gated-ring-oscillator time-to-digital converter for the all-digital PLL of a wearable radio. It is built on IHP SG13G2 with sg13_lv devices at 1.2 V and converts the interval between a start edge and a stop edge into a code with a fixed 30 ps LSB. A 15-stage multipath ring runs only while a gate pulse is high, and its header and footer switches freeze its phase between windows. A gain and offset calibration against the 50 MHz reference runs after reset and on request. The calibration holds the LSB at the supply and temperature at which it ran and does not track them. Raise cal_req whenever either has moved since the last calibration.
 
 The calibration edges are launched inside the analog core and pass through the same multiplexers and the same edge gate as the input edges. The offset that the calibration measures is therefore the offset of the input path.
 
@@ -26,6 +26,10 @@ The calibration edges are launched inside the analog core and pass through the s
 | khogro_logic | `rtl/khogro_logic.sv` with `rtl/khogro_reading.sv` | Phase decode, merge of count and phase, capture on `done`, calibration, idle park, scaling and raw mode. |
 | khogro_cosim | `rtl/khogro_cosim.sv` | One input and one output vector around the logic for d_cosim. |
 
+### Using the logic
+
+After four reference periods with no window, khogro_logic parks the ring for one period, and it repeats the park while the converter stays idle. A window that arrives shortly before or during an idle park gives no code, and valid stays low for it. In a logic simulation, drive rst_n high or unknown at time zero and then low, because the capture pointer resets on the falling edge of rst_n.
+
 ## Results
 
 Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is `signoff run signoff/khogro.toml` of 2026-12-21 on the sources of this commit, which took 90 minutes on 8 cores. The clean-clone `.ci/run` of commit 92ea825 gave the same figures for every bench it shares with that run and took 6404 s. "osc run" is `signoff run signoff/osc.toml` of the same day, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
@@ -39,7 +43,7 @@ Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extra
 | calibration_time | at most 400 ns | tt, ss, ff | 379.9 ns worst | convert bench, extracted, sign-off run |
 | supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 103.3 uA (pulse_gen 39.7, osc 48.0, cnt8 5.7, readout 9.9), not met | current bench, extracted, sign-off run |
 | hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | -0.033 LSB, one step of the search's 1 ps resolution | hold bench, extracted, sign-off run |
-| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 34.6 nA, not met | leakage bench, extracted, sign-off run |
+| ring_leakage (stretch) | at most 20 nA | tt, 85 C | 34.6 nA with the ring frozen at the leakage bench's one phase, not met. The leakage depends on the phase at which the ring froze, and is far higher where p0 freezes near mid-rail, because stage 0's tap sits on the supplies. | leakage bench, extracted, sign-off run |
 | schmitt_hysteresis | at least 100 mV | tt, ss, ff and 8 samples at tt | 149 mV worst corner (ff), 173 mV worst sample | schmitt bench, schematic of stage 0 and the trigger, sign-off run |
 | boundary_reading_errors, boundary_count_errors, boundary_lag | 0, 0, within ±7 raw steps | tt, ss, ff | 0, 0 and 0 at every corner | boundary bench, extracted, sign-off run |
 | boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 22, 20 and 26, not met | boundary bench, extracted, sign-off run |
