@@ -32,29 +32,32 @@ After four reference periods with no window, khogro_logic parks the ring for one
 
 ## Results
 
-Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is `signoff run signoff/khogro.toml` of 2026-12-21 on the sources of this commit, which took 90 minutes on 8 cores. The clean-clone `.ci/run` of commit 92ea825 gave the same figures for every bench it shares with that run and took 6404 s. "osc run" is `signoff run signoff/osc.toml` of the same day, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
+Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is the `signoff run signoff/khogro.toml` inside the clean-clone `.ci/run` of commit 0aa50d9 on 2026-12-22, whose circuits and benches this commit keeps. Its rows took 2227 s and its planted faults 336 s on 8 cores, and the whole `.ci/run` took 3061 s. "osc run" is the `signoff run signoff/osc.toml` of the same `.ci/run`, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
 | stage_delay, drawn core alone | at most 30 ps | ss, tt, ff at -20, 27, 85 C | 29.49 ps worst, at ss and -20 C | ring bench of the osc run, extracted |
 | trigger_swing, drawn core alone | at least 1.0 V | ss, tt, ff at -20, 27, 85 C | 1.17 V worst | ring bench of the osc run, extracted |
 | stage_delay, worst stage and edge | at most 30 ps | tt, ss, ff at -20, 27, 85 C | 17.4 ps, 26.5 ps, 12.0 ps | ring bench, extracted, sign-off run |
-| convert_2ns_tt, convert_2ns | within ±1.5 LSB | tt, ss, ff | +0.08 to +1.08 LSB, -1.42 to +0.83 LSB, -0.54 to +0.96 LSB | convert bench, extracted, sign-off run |
+| convert_2ns_tt, convert_2ns | within ±1.5 LSB | tt, ss, ff | +0.08 to +0.58 LSB, +0.46 LSB, -0.29 to +0.33 LSB | convert bench from the operating point with the counter at 255, extracted, sign-off run |
 | calibration_time | at most 400 ns | tt, ss, ff | 379.9 ns worst | convert bench, extracted, sign-off run |
-| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 103.3 uA (pulse_gen 39.7, osc 48.0, cnt8 5.7, readout 9.9), not met | current bench, extracted, sign-off run |
+| supply_current, 50 MHz conversions of 1 ns | at most 100 uA | tt | 102.1 uA (pulse_gen 39.8, osc 47.9, cnt8 6.1, readout 8.3), not met | current bench, extracted, sign-off run |
 | hold_drift, 20 ns more of gated-off gap | within ±0.5 LSB | ff, 85 C | -0.033 LSB, one step of the search's 1 ps resolution | hold bench, extracted, sign-off run |
 | ring_leakage (stretch) | at most 20 nA | tt, 85 C | 34.6 nA with the ring frozen at the leakage bench's one phase, not met. The leakage depends on the phase at which the ring froze, and is far higher where p0 freezes near mid-rail, because stage 0's tap sits on the supplies. | leakage bench, extracted, sign-off run |
 | schmitt_hysteresis | at least 100 mV | tt, ss, ff and 8 samples at tt | 149 mV worst corner (ff), 173 mV worst sample | schmitt bench, schematic of stage 0 and the trigger, sign-off run |
 | boundary_reading_errors, boundary_count_errors, boundary_lag | 0, 0, within ±7 raw steps | tt, ss, ff | 0, 0 and 0 at every corner | boundary bench, extracted, sign-off run |
-| boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 22, 20 and 26, not met | boundary bench, extracted, sign-off run |
+| boundary_coverage, phases frozen | at least 30 | tt, ss, ff | 22, 22 and 24, not met | boundary bench, extracted, sign-off run |
 | boundary mismatch rows, 16 raw steps around L | 0, 0, within ±7 raw steps | tt, 8 samples | 0 readings off and 0 counts lost or gained in every sample, lag offsets -1 to 0 | boundary_near bench, extracted, sign-off run |
 | idle_ring_mode, idle_ring_schmitt_set, idle_ring_s_high | 0.9 to 1.1, at most 0.1 V, at least 1 | tt, ss, ff | met at every corner, sb at most 0.22 uV after a set | idle_ring bench, extracted, sign-off run |
 | paths_mismatch, review finding R9 | within ±3 ps | tt, 8 mismatch samples | 2.33 ps worst | paths bench, schematic pulse_gen, sign-off run |
 | enable_skew | at most 5 ps | tt, ss, ff | 0.81 ps worst | pulse_gen bench, schematic, sign-off run |
 | short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic, sign-off run |
 | counter, counter_rest, counter_retention rows | as listed in `signoff/khogro.toml` | their corners | met | counter benches, schematic cnt8, sign-off run |
+| restart_count, restart_count_cold, counts lost or gained after a held ring reset with q0 high | 0 | tt, ss, ff, and ss at -20 C | 0 at every corner | restart_count bench, extracted, sign-off run |
 
-With stage 0's tap on the supplies, the boundary bench loses no count at any corner or sample, where it lost one or two at each restart from a freeze just after p0 rose (design notes, Ring and readout). In the falling half period the readings take every second phase only, which is why coverage is short (design notes, same section).
+At ss, 1.08 V and -20 C, a corner that the convert row does not list, the convert bench from the same start converted 2.000 ns to within +0.08 to +0.83 LSB in a `signoff sim` run of the extracted core outside CI.
+
+With stage 0's tap on the supplies, the boundary bench loses no count at any corner or sample, where it lost one or two at each restart from a freeze just after p0 rose (design notes, Ring and readout). At tt the readings take every second phase only from phase 14 on, in the falling half period, and at ss and ff they miss phases in both halves, which is why coverage is short (design notes, same section).
 
 ## Tools
 
@@ -78,18 +81,20 @@ Each bench runs ngspice on one thread. The times below are wall times of single 
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| convert | tt, ss, ff | 47, 35 and 65 min |
-| boundary | tt, ss, ff | 40, 35 and 41 min |
-| boundary_near | 8 samples at tt | 23 to 28 min a sample |
-| idle_ring | tt, ss, ff | 11 to 12 min |
-| current | tt | 10 min |
-| counter | tt, ss, ff | 8, 10 and 5 min |
-| hold | ff at 85 C, a search of several transients | 23 min for 10 transients |
-| leakage | tt at 85 C | 5 min |
-| ring | 3 corners at -20, 27 and 85 C | 1 to 3 min |
-| pulse_gen, rdbuf, counter_rest, settle | their corners | 2 to 4 min |
-| paths | tt, 8 mismatch samples | 1 to 2 min a sample |
-| clear, schmitt, counter_retention | every row's corners | under a minute |
+| convert | tt, ss, ff | 21, 16 and 28 min |
+| boundary | tt, ss, ff | 18, 16 and 19 min |
+| boundary_near | 8 samples at tt | 10 to 12 min a sample |
+| hold | ff at 85 C, a search of several transients | 10 min for 10 transients |
+| restart_count | tt, ss, ff, and ss at -20 C | 4, 3, 5 and 3 min |
+| idle_ring | tt, ss, ff | 5 min |
+| current | tt | 5 min |
+| counter | tt, ss, ff | 3, 3 and 2 min |
+| leakage | tt at 85 C | 2 min |
+| ring | 3 corners at -20, 27 and 85 C | 1 min |
+| pulse_gen, rdbuf, counter_rest | their corners | 1 min |
+| paths | tt, 8 mismatch samples | under a minute a sample |
+| settle, clear, schmitt, counter_retention | every row's corners | under a minute |
+| planted faults | restart_count at three corners, paths at 8 samples | 336 s in all |
 
 The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16 and the trapezoidal rule, with trtol 4 in the convert and boundary benches and 3 in the ring benches. That holds the ring's period within 0.18% and 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps while the ring is frozen. `.ci/run` prints its own elapsed time at the end.
 
