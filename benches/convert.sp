@@ -33,16 +33,8 @@ Xcore start stop cal_start_d cal_stop_d cal_sel ref_clk ring_rst
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 sb done tog VDD 0 khogro_core
 
 * Start the counter at 255, with q0 high
-* A count that starts with q0 high makes stage 0's first toggle the rising qn0, which needs the longer pulse of s,
-* and the first calibration window comes after the ring reset that rst_n holds from power-up.
-.ic v(xcore.q0)={vdd} v(xcore.xcnt.qn0)=0 v(xcore.xcnt.x0.n1)={vdd} v(xcore.xcnt.x0.n2)={vdd}
-.ic v(xcore.q1)={vdd} v(xcore.xcnt.qn1)=0 v(xcore.xcnt.x1.n1)={vdd} v(xcore.xcnt.x1.n2)={vdd}
-.ic v(xcore.q2)={vdd} v(xcore.xcnt.qn2)=0 v(xcore.xcnt.x2.n1)={vdd} v(xcore.xcnt.x2.n2)={vdd}
-.ic v(xcore.q3)={vdd} v(xcore.xcnt.qn3)=0 v(xcore.xcnt.x3.n1)={vdd} v(xcore.xcnt.x3.n2)={vdd}
-.ic v(xcore.q4)={vdd} v(xcore.xcnt.qn4)=0 v(xcore.xcnt.x4.n1)={vdd} v(xcore.xcnt.x4.n2)={vdd}
-.ic v(xcore.q5)={vdd} v(xcore.xcnt.qn5)=0 v(xcore.xcnt.x5.n1)={vdd} v(xcore.xcnt.x5.n2)={vdd}
-.ic v(xcore.q6)={vdd} v(xcore.xcnt.qn6)=0 v(xcore.xcnt.x6.n1)={vdd} v(xcore.xcnt.x6.n2)={vdd}
-.ic v(xcore.q7)={vdd} v(xcore.xcnt.qn7)=0 v(xcore.xcnt.x7.n1)={vdd} v(xcore.xcnt.x7.n2)={vdd}
+* The first calibration window then comes after the ring reset that rst_n holds from power-up.
+.include $ROOT/benches/core_count_full.inc
 
 * readout loads, one kit cell input each
 Xload_ph0 nc_ph0 ph0 VDD 0 sg13g2_inv_1

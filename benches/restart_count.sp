@@ -46,16 +46,8 @@ Xcore start stop low low low low ring_rst
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 sb done tog VDD 0 khogro_core
 
 * Start the counter at 255, with q0 high
-* A count that starts with q0 high makes stage 0's first toggle the rising qn0, which needs the longer pulse of s.
 * The operating point holds these nodes and then lets them go.
-.ic v(xcore.q0)={vdd} v(xcore.xcnt.qn0)=0 v(xcore.xcnt.x0.n1)={vdd} v(xcore.xcnt.x0.n2)={vdd}
-.ic v(xcore.q1)={vdd} v(xcore.xcnt.qn1)=0 v(xcore.xcnt.x1.n1)={vdd} v(xcore.xcnt.x1.n2)={vdd}
-.ic v(xcore.q2)={vdd} v(xcore.xcnt.qn2)=0 v(xcore.xcnt.x2.n1)={vdd} v(xcore.xcnt.x2.n2)={vdd}
-.ic v(xcore.q3)={vdd} v(xcore.xcnt.qn3)=0 v(xcore.xcnt.x3.n1)={vdd} v(xcore.xcnt.x3.n2)={vdd}
-.ic v(xcore.q4)={vdd} v(xcore.xcnt.qn4)=0 v(xcore.xcnt.x4.n1)={vdd} v(xcore.xcnt.x4.n2)={vdd}
-.ic v(xcore.q5)={vdd} v(xcore.xcnt.qn5)=0 v(xcore.xcnt.x5.n1)={vdd} v(xcore.xcnt.x5.n2)={vdd}
-.ic v(xcore.q6)={vdd} v(xcore.xcnt.qn6)=0 v(xcore.xcnt.x6.n1)={vdd} v(xcore.xcnt.x6.n2)={vdd}
-.ic v(xcore.q7)={vdd} v(xcore.xcnt.qn7)=0 v(xcore.xcnt.x7.n1)={vdd} v(xcore.xcnt.x7.n2)={vdd}
+.include $ROOT/benches/core_count_full.inc
 
 * readout loads, one kit cell input each
 Xload_cnt0 nc_cnt0 cnt0 VDD 0 sg13g2_inv_1
@@ -87,7 +79,7 @@ Xload_ph14 nc_ph14 ph14 VDD 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(xcore.s) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7)
+save v(VDD) v(xcore.s) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7)
 
 * Start from the operating point with the ring reset held, as a chip does after a power-up with rst_n low
 * From zero volts with uic the gated rails and the trigger started elsewhere, and the first pulse of s came out
@@ -96,25 +88,25 @@ save v(xcore.s) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7)
 option reltol=1e-3 chgtol=1e-16 trtol=4 method=trap
 tran 1p $&finish_at 0 200p
 
-* Read the counter through its buffers before and after each window
+* Echo the counter's buffered bits before and after each window, bit 0 first
+* The post script turns them into counts and refuses a bit between the rails.
+let vsupply = v(VDD)[0]
+echo restart_setup vdd $&vsupply
 compose read_at values $&read0_at $&read1_at $&read2_at
-let reading = vector(3)
 let r = 0
 while r < 3
   let t_read = read_at[r]
-  let count = 0
-  foreach n 7 6 5 4 3 2 1 0
-    meas tran level find v(cnt$n) at=$&t_read
-    let count = count * 2 + (level gt half)
-  end
-  let reading[r] = count
+  meas tran bit0 find v(cnt0) at=$&t_read
+  meas tran bit1 find v(cnt1) at=$&t_read
+  meas tran bit2 find v(cnt2) at=$&t_read
+  meas tran bit3 find v(cnt3) at=$&t_read
+  meas tran bit4 find v(cnt4) at=$&t_read
+  meas tran bit5 find v(cnt5) at=$&t_read
+  meas tran bit6 find v(cnt6) at=$&t_read
+  meas tran bit7 find v(cnt7) at=$&t_read
+  echo restart_reading $&r $&bit0 $&bit1 $&bit2 $&bit3 $&bit4 $&bit5 $&bit6 $&bit7
   let r = r + 1
 end
-
-* Fail a start that did not settle at 255, because only q0 high tests the slow toggle
-let start_error = abs(reading[0] - 255)
-let start_count = reading[0]
-echo restart: start count $&start_count
 
 * Count the rising edges of s in each window from the saved vector
 * A measure that finds no crossing keeps its old value, so the edges are counted from the vector itself.
@@ -124,20 +116,14 @@ let rises = (high[1,points-1] - high[0,points-2]) gt 0.5
 let edge_time = time[1,points-1]
 compose window_from values $&start1_at $&start2_at
 compose window_to values $&read1_at $&read2_at
-let count_errors = start_error
 let w = 0
 while w < 2
   let from_time = window_from[w]
   let to_time = window_to[w]
   let inside = (edge_time gt from_time) * (edge_time lt to_time)
   let edges = floor(mean(rises * inside) * (points - 1) + 0.5)
-  let advance = reading[w + 1] - reading[w]
-  let advance = advance - 256 * floor(advance / 256)
-  let first = reading[w]
-  echo restart: window $&w from count $&first, $&edges rises of s, counter advanced $&advance
-  let count_errors = count_errors + abs(edges - advance)
+  echo restart_rises $&w $&edges
   let w = w + 1
 end
-echo count_errors = $&count_errors
 .endc
 .end
