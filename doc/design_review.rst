@@ -112,12 +112,12 @@ The third table holds the findings of the review of the first transistor-level l
      - The count changed 21 raw steps after p0 rose in a free-running ring, outside the correction window, so a band of freeze phases read one period off.
      - high
      - The logic rotates the decoded phase by the constant ``LAG``, the freeze phase at which the settled count changes, and corrects the count within 7 steps each side of it.
-     - ``boundary`` bench at tt, ss and ff (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage``) and ``boundary_near`` with 8 mismatch samples at tt (their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench lost a count at each restart from a freeze just after p0 rose, because the latch's feedback undid the half-switched tap during the freeze. Stage 0's tap now sits on the supplies, and in the sign-off run of 2026-12-21 the bench reads no conversion a period off at any corner or sample. Its coverage is short, 22 to 24 of 30 phases in the clean-clone CI run of 0aa50d9, because the falling half period reads every second phase only, and stands in ``signoff/pending``.
+     - ``boundary`` bench at tt, ss and ff (own rows ``boundary_reading_errors``, ``boundary_count_errors``, ``boundary_lag`` and ``boundary_coverage``) and ``boundary_near`` with 8 mismatch samples at tt (their mismatch rows). Tests of the bench's merge in ``tests/test_boundary.tcl``. On the extracted core the bench lost a count at each restart from a freeze just after p0 rose, because the latch's feedback undid the half-switched tap during the freeze. Stage 0's tap now sits on the supplies, and in the sign-off run of 2026-12-21 the bench reads no conversion a period off at any corner or sample. Its coverage is short, 22 to 24 of 30 phases in the clean-clone CI run of 208e4b4, because the falling half period reads every second phase only, and stands in ``signoff/pending``.
    * - L3
      - The first cut drew 144.4 uA at tt against 100 uA.
      - high
      - Ring buffers held while the ring runs, smaller switches and enable drivers, a lighter ring. Three attempts are recorded in the design notes.
-     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 102.1 uA on the drawn core's extraction in the clean-clone CI run of 0aa50d9, not met, listed in ``signoff/pending``).
+     - ``current`` bench at tt, which prints each block's current beside ``idd_ua`` (row ``supply_current``, 102.1 uA on the drawn core's extraction in the clean-clone CI run of 208e4b4, not met, listed in ``signoff/pending``).
    * - L4
      - The matched launch flip-flops and muxes were copies, device for device.
      - medium
@@ -175,7 +175,7 @@ The fourth table holds faults found in runs after the corners landing.
      - From a held ring reset with q0 high, stage 0 missed the narrow first pulses of s at ss, so a calibration window lost up to two counts.
      - high
      - A buffer clocks stage 0.
-     - ``restart_count`` bench; ``convert`` from the operating point.
+     - ``restart_count`` bench; ``convert`` from the operating point, also at ss and -20 C.
    * - F2
      - The documents left out the leakage's freeze phase, recalibration, idle parks, rst_n in simulation and the gate's effect on inl.
      - medium

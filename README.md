@@ -32,7 +32,7 @@ After four reference periods with no window, khogro_logic parks the ring for one
 
 ## Results
 
-Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is the `signoff run signoff/khogro.toml` inside the clean-clone `.ci/run` of commit 0aa50d9 on 2026-12-22, whose circuits and benches this commit keeps. Its rows took 2227 s and its planted faults 336 s on 8 cores, and the whole `.ci/run` took 3061 s. "osc run" is the `signoff run signoff/osc.toml` of the same `.ci/run`, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
+Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extraction, with stage 0's tap inverter on the supplies. "Sign-off run" is the `signoff run signoff/khogro.toml` inside the clean-clone `.ci/run` of commit 208e4b4 on 2026-12-22, whose circuits and benches this commit keeps. Its rows took 2390 s and its planted faults 335 s on 8 cores, and the whole `.ci/run` took 3290 s. "osc run" is the `signoff run signoff/osc.toml` of the same `.ci/run`, which passed DRC, LVS, its rows and its planted fault. The pulse_gen, paths, clear and settle benches simulate pulse_gen from its schematic. The model is not built yet. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Corner | Result | Source |
 |---|---|---|---|---|
@@ -54,8 +54,7 @@ Every bench of `signoff/khogro.toml` simulates the drawn osc core from its extra
 | short_window_linearity, 0.2 ns window against 0.5 to 20 ns | at most 7.5 ps | tt, ss, ff | 14.4 ps, 60.9 ps, 2.9 ps, not met at tt and ss | pulse_gen bench, schematic, sign-off run |
 | counter, counter_rest, counter_retention rows | as listed in `signoff/khogro.toml` | their corners | met | counter benches, schematic cnt8, sign-off run |
 | restart_count, restart_count_cold, counts lost or gained after a held ring reset with q0 high | 0 | tt, ss, ff, and ss at -20 C | 0 at every corner | restart_count bench, extracted, sign-off run |
-
-At ss, 1.08 V and -20 C, a corner that the convert row does not list, the convert bench from the same start converted 2.000 ns to within +0.08 to +0.83 LSB in a `signoff sim` run of the extracted core outside CI.
+| convert_2ns_cold, convert_count_cold, 2.000 ns after a start-up from a held ring reset with q0 high | within ±1.5 LSB, 8 codes | ss at -20 C | +0.08 to +0.83 LSB, 8 codes | convert bench, extracted, sign-off run |
 
 With stage 0's tap on the supplies, the boundary bench loses no count at any corner or sample, where it lost one or two at each restart from a freeze just after p0 rose (design notes, Ring and readout). At tt the readings take every second phase only from phase 14 on, in the falling half period, and at ss and ff they miss phases in both halves, which is why coverage is short (design notes, same section).
 
@@ -81,20 +80,20 @@ Each bench runs ngspice on one thread. The times below are wall times of single 
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| convert | tt, ss, ff | 21, 16 and 28 min |
+| convert | tt, ss, ff, and ss at -20 C | 21, 16, 28 and 17 min |
 | boundary | tt, ss, ff | 18, 16 and 19 min |
 | boundary_near | 8 samples at tt | 10 to 12 min a sample |
 | hold | ff at 85 C, a search of several transients | 10 min for 10 transients |
-| restart_count | tt, ss, ff, and ss at -20 C | 4, 3, 5 and 3 min |
+| restart_count | tt, ss, ff, and ss at -20 C | 4, 3, 6 and 3 min |
 | idle_ring | tt, ss, ff | 5 min |
 | current | tt | 5 min |
-| counter | tt, ss, ff | 3, 3 and 2 min |
+| counter | tt, ss, ff | 3, 4 and 2 min |
 | leakage | tt at 85 C | 2 min |
 | ring | 3 corners at -20, 27 and 85 C | 1 min |
 | pulse_gen, rdbuf, counter_rest | their corners | 1 min |
 | paths | tt, 8 mismatch samples | under a minute a sample |
 | settle, clear, schmitt, counter_retention | every row's corners | under a minute |
-| planted faults | restart_count at three corners, paths at 8 samples | 336 s in all |
+| planted faults | restart_count at three corners, paths at 8 samples | 335 s in all |
 
 The convert, boundary and ring benches let the truncation error control set the steps, at chgtol 1e-16 and the trapezoidal rule, with trtol 4 in the convert and boundary benches and 3 in the ring benches. That holds the ring's period within 0.18% and 0.15% of a 0.5 ps run at every corner, where the default chgtol left the control blind and the ring 9% slow. The convert and boundary benches allow 200 ps steps while the ring is frozen. `.ci/run` prints its own elapsed time at the end.
 
